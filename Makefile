@@ -1,0 +1,37 @@
+# arutile build and test
+
+MAGIC_RUN := tclsh tilers/magic.tcl
+PRIMITIVES := $(basename $(notdir $(wildcard primitives/*.tcl)))
+LEAVES := $(wildcard cells/*.mag)
+TILERS := $(wildcard tilers/*.tcl)
+LAYOUTS := $(PRIMITIVES:%=build/mag/%.mag)
+
+.PHONY: all cells test unit signoff clean
+
+all: $(LAYOUTS)
+
+# Tile one primitive; its netlist is written beside the layout
+build/mag/%.mag: primitives/%.tcl $(TILERS) $(LEAVES)
+	$(MAGIC_RUN) $<
+
+# Redraw the committed leaf cells
+cells:
+	$(MAGIC_RUN) cells/leaf.tcl ARUTILE_OUT=cells
+
+unit: all
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/primitives.toml
+
+# Run the tests and the sign-off, then print what is still open
+test: all
+	@status=0; \
+	tclsh tests/all.tcl || status=1; \
+	signoff run signoff/primitives.toml || status=1; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== tests/misses"; cat tests/misses; \
+	exit $$status
+
+clean:
+	rm -rf build

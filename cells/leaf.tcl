@@ -1,0 +1,239 @@
+# Leaf cells of arutile
+
+namespace eval leaf {
+    # finger families drawn: kind width length
+    variable families {
+        {nfet 1 0.15}
+        {nfet 2 0.15}
+        {pfet 1 0.35}
+        {pfet 2 0.35}
+    }
+}
+
+# Bottom edges of contacts of one size, centred in a span
+proc leaf::row_of {low high size space} {
+    set count [expr {int(floor(($high - $low + $space) / ($size + $space) + 1e-6))}]
+    if {$count < 1} {
+        error "no room for a contact between $low and $high"
+    }
+    set used [expr {$count * $size + ($count - 1) * $space}]
+    set start [expr {$low + ($high - $low - $used) / 2.0}]
+    set edges {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend edges [grid::snap [expr {$start + $index * ($size + $space)}]]
+    }
+    return $edges
+}
+
+# Source or drain column: diffusion contacts, li and metal1
+proc leaf::column {kind x bottom top metal_bottom metal_top} {
+    set contact [grid::device $kind contact]
+    set licon [grid::rule licon]
+    set mcon [grid::rule mcon]
+    set inset [expr {$licon / 2.0 - 0.025}]
+
+    # draw li and metal1 first, contacts last
+    set cuts [row_of [expr {$bottom + 0.06}] [expr {$top - 0.06}] $licon [grid::rule licon_space]]
+    set li_bottom [expr {[lindex $cuts 0] - [grid::rule li_licon_end]}]
+    set li_top [expr {[lindex $cuts end] + $licon + [grid::rule li_licon_end]}]
+    grid::paint locali $x $li_bottom [expr {$x + $licon}] $li_top
+    set m1x [expr {$x - [grid::rule m1_mcon]}]
+    grid::paint metal1 $m1x $metal_bottom [expr {$m1x + [grid::frame column]}] $metal_top
+
+    # place contacts
+    foreach edge $cuts {
+        grid::paint $contact $x $edge [expr {$x + $licon}] [expr {$edge + $licon}]
+    }
+    set low [expr {max($li_bottom, $metal_bottom + [grid::rule m1_mcon_end])}]
+    set high [expr {min($li_top, $metal_top - [grid::rule m1_mcon_end])}]
+    foreach edge [row_of $low $high $mcon [grid::rule mcon_space]] {
+        grid::paint mcon $x $edge [expr {$x + $mcon}] [expr {$edge + $mcon}]
+    }
+    return [list $li_bottom $li_top]
+}
+
+# Gate straps in li and metal1 across a cell, at both heads
+proc leaf::straps {width bottom top} {
+    set licon [grid::rule licon]
+    set offset [grid::frame strap_licon]
+    set metal [expr {$offset - [grid::rule m1_mcon]}]
+    grid::paint locali 0 [expr {$top + $offset}] $width [expr {$top + $offset + $licon}]
+    grid::paint locali 0 [expr {$bottom - $offset - $licon}] $width [expr {$bottom - $offset}]
+    grid::paint metal1 0 [expr {$top + $metal}] $width [expr {$top + $metal + $licon + 2 * [grid::rule m1_mcon]}]
+    grid::paint metal1 0 [expr {$bottom - $metal - $licon - 2 * [grid::rule m1_mcon]}] $width [expr {$bottom - $metal}]
+}
+
+# Gate with its poly pad and contact at the top head
+proc leaf::gate {kind centre length bottom top {metal 1}} {
+    set licon [grid::rule licon]
+    set half [expr {$length / 2.0}]
+    set extension [grid::rule poly_ext]
+    set pad [expr {max($length, $licon + 2 * [grid::rule poly_licon])}]
+    set contact_bottom [expr {$top + [grid::frame strap_licon]}]
+    set contact_top [expr {$contact_bottom + $licon}]
+    set end [grid::rule poly_licon_end]
+
+    set reach [expr {max($top + $extension, $contact_bottom - $end)}]
+    grid::paint poly [expr {$centre - $half}] [expr {$bottom - $extension}] [expr {$centre + $half}] $reach
+    grid::paint poly [expr {$centre - $pad / 2.0}] [expr {$contact_bottom - $end}] [expr {$centre + $pad / 2.0}] [expr {$contact_top + $end}]
+    grid::paint [grid::device $kind gate] [expr {$centre - $half}] $bottom [expr {$centre + $half}] $top
+    grid::paint polycont [expr {$centre - $licon / 2.0}] $contact_bottom [expr {$centre + $licon / 2.0}] $contact_top
+    if {$metal} {
+        grid::paint mcon [expr {$centre - $licon / 2.0}] $contact_bottom [expr {$centre + $licon / 2.0}] $contact_top
+    }
+}
+
+proc leaf::tag {role} {
+    property generator cells/leaf.tcl
+    property role $role
+}
+
+# One finger: contact column on the left, gate, diffusion up to the next column
+proc leaf::finger {kind width length} {
+    set name [grid::finger_name $kind finger $width $length]
+    set pitch [grid::finger_pitch $length]
+    set height [grid::cell_height $width]
+    set bottom [grid::frame head]
+    set top [expr {$bottom + $width}]
+    grid::start $name
+
+    # diffusion and well
+    grid::paint [grid::device $kind diff] 0 $bottom $pitch $top
+    if {[grid::device $kind well] ne ""} {
+        grid::paint nwell 0 0 $pitch $height
+    }
+
+    # straps, column and gate
+    straps $pitch $bottom $top
+    column $kind [grid::frame contact_x] $bottom $top [expr {$bottom - 0.025}] [expr {$top + 0.025}]
+    gate $kind [grid::finger_gate $length] $length $bottom $top
+    tag finger
+    property gate_centre "[grid::finger_gate $length] [grid::snap [expr {$bottom + $width / 2.0}]]"
+    return $name
+}
+
+# Dummy end: gate tied in li to an outer column on the rail
+proc leaf::dummy {kind width length} {
+    set name [grid::finger_name $kind dummy $width $length]
+    set cell_width [grid::dummy_width $length]
+    set height [grid::cell_height $width]
+    set bottom [grid::frame head]
+    set top [expr {$bottom + $width}]
+    set licon [grid::rule licon]
+    set rail [expr {[grid::frame contact_x] + 0.03}]
+    set centre [grid::snap [expr {[grid::frame dummy_gate_x] + $length / 2.0}]]
+    grid::start $name
+
+    grid::paint [grid::device $kind diff] 0 $bottom $cell_width $top
+    if {[grid::device $kind well] ne ""} {
+        grid::paint nwell 0 0 $cell_width $height
+    }
+
+    # rail column over the whole height, so it meets the tap rows
+    lassign [column $kind $rail $bottom $top 0 $height] li_bottom li_top
+    set tie_bottom [expr {$top + [grid::frame strap_licon]}]
+    grid::paint locali $rail $li_top [expr {$rail + $licon}] [expr {$tie_bottom + $licon}]
+    set end [grid::rule li_licon_end]
+    grid::paint locali $rail [expr {$tie_bottom - $end}] [expr {$centre + $licon / 2.0}] [expr {$tie_bottom + $licon + $end}]
+    gate $kind $centre $length $bottom $top 0
+    tag dummy
+    return $name
+}
+
+# Last source or drain column of a row, before the right dummy
+proc leaf::end {kind width} {
+    set name [grid::finger_name $kind end $width 0]
+    set cell_width [grid::frame end_width]
+    set height [grid::cell_height $width]
+    set bottom [grid::frame head]
+    set top [expr {$bottom + $width}]
+    grid::start $name
+
+    grid::paint [grid::device $kind diff] 0 $bottom $cell_width $top
+    if {[grid::device $kind well] ne ""} {
+        grid::paint nwell 0 0 $cell_width $height
+    }
+    straps $cell_width $bottom $top
+    column $kind [grid::frame contact_x] $bottom $top [expr {$bottom - 0.025}] [expr {$top + 0.025}]
+    tag end
+    return $name
+}
+
+# Tap: a diffusion stripe along x with one contact, metal1 over the whole cell
+proc leaf::tap {name diff contact well} {
+    set length [grid::frame tap_length]
+    set height [grid::frame tap_height]
+    set licon [grid::rule licon]
+    set x [expr {($length - $licon) / 2.0}]
+    set y [expr {($height - $licon) / 2.0}]
+    grid::start $name
+
+    if {$well ne ""} {
+        grid::paint $well 0 0 $length $height
+    }
+    grid::paint $diff 0 0.18 $length [expr {$height - 0.18}]
+    grid::paint locali 0 $y $length [expr {$y + $licon}]
+    grid::paint metal1 0 0 $length $height
+    grid::paint $contact $x $y [expr {$x + $licon}] [expr {$y + $licon}]
+    grid::paint mcon $x $y [expr {$x + $licon}] [expr {$y + $licon}]
+    tag tap
+    return $name
+}
+
+# Ring corner: joins a stripe along x with one along y, contacted through the sides
+proc leaf::corner {} {
+    set name ptap_corner
+    set size [grid::frame tap_height]
+    grid::start $name
+
+    grid::paint psd 0.18 0.18 $size [expr {$size - 0.18}]
+    grid::paint psd 0.18 [expr {$size - 0.18}] [expr {$size - 0.18}] $size
+    grid::paint metal1 0 0 $size $size
+    tag corner
+    return $name
+}
+
+# Via stacks, centred on the origin
+proc leaf::vias {} {
+    grid::start via_li_m1
+    grid::paint locali -0.085 -0.165 0.085 0.165
+    grid::paint metal1 -0.115 -0.185 0.115 0.185
+    grid::paint mcon -0.085 -0.085 0.085 0.085
+    tag via
+
+    grid::start via_m1_m2
+    grid::paint metal1 -0.13 -0.16 0.13 0.16
+    grid::paint metal2 -0.16 -0.13 0.16 0.13
+    grid::paint via1 -0.13 -0.13 0.13 0.13
+    tag via
+
+    grid::start via_m2_m3
+    grid::paint metal2 -0.185 -0.14 0.185 0.14
+    grid::paint metal3 -0.165 -0.375 0.165 0.375
+    grid::paint via2 -0.14 -0.14 0.14 0.14
+    tag via
+    return {via_li_m1 via_m1_m2 via_m2_m3}
+}
+
+# Draw every leaf into a folder
+proc leaf::draw_all {folder} {
+    variable families
+    set names {}
+    foreach family $families {
+        lassign $family kind width length
+        lappend names [finger $kind $width $length] [dummy $kind $width $length]
+        set end [grid::finger_name $kind end $width 0]
+        if {$end ni $names} {
+            lappend names [end $kind $width]
+        }
+    }
+    lappend names [tap substrate_tap psd psc {}] [tap nwell_tap nsd nsc nwell] [corner]
+    lappend names {*}[vias]
+    foreach name $names {
+        load $name
+        grid::finish $name $folder
+    }
+    return $names
+}
+
+leaf::draw_all $::env(ARUTILE_OUT)

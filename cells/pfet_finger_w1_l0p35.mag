@@ -1,0 +1,68 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1797752599
+<< nwell >>
+rect 0 0 130 440
+<< pmoslvt >>
+rect 53 120 123 320
+<< pdiff >>
+rect 0 305 53 320
+rect 0 271 6 305
+rect 40 271 53 305
+rect 0 237 53 271
+rect 0 203 6 237
+rect 40 203 53 237
+rect 0 169 53 203
+rect 0 135 6 169
+rect 40 135 53 169
+rect 0 120 53 135
+rect 123 120 130 320
+<< pdiffc >>
+rect 6 271 40 305
+rect 6 203 40 237
+rect 6 135 40 169
+<< poly >>
+rect 53 401 123 417
+rect 53 367 71 401
+rect 105 367 123 401
+rect 53 320 123 367
+rect 53 94 123 120
+<< polycont >>
+rect 71 367 105 401
+<< locali >>
+rect 0 367 71 401
+rect 105 367 130 401
+rect 6 309 40 321
+rect 6 237 40 271
+rect 6 169 40 203
+rect 6 119 40 131
+rect 0 39 130 73
+<< viali >>
+rect 71 367 105 401
+rect 6 305 40 309
+rect 6 275 40 305
+rect 6 203 40 237
+rect 6 135 40 165
+rect 6 131 40 135
+<< metal1 >>
+rect 0 401 130 407
+rect 0 367 71 401
+rect 105 367 130 401
+rect 0 361 130 367
+rect 0 309 46 325
+rect 0 275 6 309
+rect 40 275 46 309
+rect 0 237 46 275
+rect 0 203 6 237
+rect 40 203 46 237
+rect 0 165 46 203
+rect 0 131 6 165
+rect 40 131 46 165
+rect 0 115 46 131
+rect 0 33 130 79
+<< properties >>
+string gate_centre 0.440 1.100
+string generator cells/leaf.tcl
+string role finger
+<< end >>

@@ -1,0 +1,92 @@
+Design review
+=============
+
+The table below carries forward the ten findings of "Design review of the first plan", with the failing case, its severity, the fix that the arutile architecture now holds, and the test or run that covers it. So far only the leaf cells, the pair tiler, the p-tap ring tiler and the centroid test with its planted fault are built. None of these covers a finding, because the findings concern the sizing script, the lo bench, the tap ring check, the block layout and the CI time. Each row therefore names the check that will cover it and says that it is not built yet.
+
+Findings of the first plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 12 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A latch run at 150 uA into 2 kOhm with the first study's small devices has a hold pair gm x R of only 1.7 at the clock peak. It free-runs near 4 GHz and does not divide a 300 mVpp clock at 1.344 GHz.
+     - Blocks the block
+     - Keep the study's current density and scale every latch device with the current. The sizing script requires division of a 150 mVpp clock at 1.0, 1.344 and 1.6 GHz at all 20 PVT points and reports the free-running frequency.
+     - The sizing script's transients at the 20 points and the division row of the lo bench. Neither is built yet.
+   * - 2
+     - The converter outputs cross near 0.5 V while the first driver stage trips at 0.73 V. Duty falls to 43 to 46 %, and at 50 uA the outputs stick. No single converter current fits, because the bias spreads about 2:1 over the corners.
+     - Fails duty_cycle and duty_cycle_range
+     - Match the switching point of the first stage and the keeper to the converter crossing, and size the keeper at the weakest converter corner. The sizing script checks duty and toggling with the converter current 50 % low and 50 % high. A duty-cycle correction loop is the fallback and would get its own review.
+     - The sizing script's duty and toggle checks and the duty rows of the lo bench. Neither is built yet.
+   * - 3
+     - With the load resistors cut to a quarter of their length the latch stops. Every crossing measure then fails and signoff voids the run, which does not count as a catch.
+     - The fault check fails on every run
+     - Duty is the time average of v > vdd / 2 over a fixed window, so a stuck output reads 0 or 100 % and fails the duty row as a figure. The edge cross-check accepts an output with no edges only where the printed measure also found none.
+     - The load_quarter_length fault in the block's sign-off and a stuck-output case in the tests of the edge cross-check. Neither is built yet.
+   * - 4
+     - Tagging every pair as sensitive, converter pairs and bias mirror included, while only the latches are ringed makes the clean block fail its own tap ring check. The ring fault then cannot count as a catch.
+     - Costs a day
+     - Tag only cells that carry a matched small signal (latch, clock and converter input pairs). Every tagged instance sits inside a closed ring, a ring may hold several, and the check lists each instance with its ring.
+     - The tap ring check on the clean block and under the ring_segment_deleted fault. Not built yet. The pair tiler already tags its cell through the parameter ``sensitive``, which is on by default because pairs serve as clock and converter input pairs, and a p-tap ring is never tagged.
+   * - 5
+     - A symmetric latch starts only from round-off, 2.2 to 9.3 ns to 90 % swing at tt, so an early window measures start-up. An ``.ic`` on a missing net is dropped with only a warning, and under a layout fault signoff reaches only labelled nets.
+     - Fails rows on the schematic sign-off
+     - Kick both latches with a differential ``.ic`` on nets labelled in the top cell, and start measuring at a fixed time.
+     - The lo bench in the spec runs and in every fault run. Not built yet.
+   * - 6
+     - On two cores, 131 block runs and 60 faulted runs at 30 s each take 53 minutes of simulation before DRC, LVS, extraction and the primitive sign-off. Loading the models takes about 8 s of every run.
+     - Blocks every landing
+     - Shorten the lo transient to about 9 ns after the kick, save only the measured nets, hold each run to 20 s, and run the 1.0 V stretch row at 1.344 GHz only (10 runs). Time one extracted run as soon as the block has a layout.
+     - The timing of the first extracted block run and the duration of CI with the block in it. Not built yet, since the block has no layout.
+   * - 7
+     - A converter at 100 uA with a 2/0.35 pfet mirror at sf, -40 C, 1.14 V leaves its pair 36 mV of VDS against a vdsat of 148 mV. The output stays below 0.41 V and nothing downstream switches.
+     - Fails a row
+     - Widen the mirror to about 8/0.35 and include this point in the sizing script's VDS check.
+     - The sizing script's VDS report at the 20 points. Not built yet.
+   * - 8
+     - A latch at 150 uA with a 4/0.5 tail at ss, 85 C, 1.14 V puts the tail about 65 mV below its vdsat and leaves the clock device 65 mV of VDS.
+     - Costs a day
+     - Widen the tail (24/0.5 in the present plan) and make the track and hold pairs at least as wide as the clock pair.
+     - The sizing script's VDS report. Not built yet.
+   * - 9
+     - At ss, -40 C, 1.14 V with high R the swing is 0.81 of its nominal value, so 300 mV at tt becomes 243 mV there.
+     - Minor
+     - Set about 370 mV of I x R at tt. The swing at every point is reported rather than held, because a longer load takes VDS from the clock device.
+     - The sizing script's swing report. Not built yet.
+   * - 10
+     - The first driver taper at sf, -40 C, 1.14 V with 30 fF of output wiring rises in 141 ps, only 9 ps inside the limit.
+     - May fail rise_time after extraction
+     - Size the last two stages at that point with extracted wiring and keep 30 ps of margin.
+     - The chain_rise row of the primitive sign-off and the rise_time row of the block sign-off. Not built yet.
+
+Second review of the plan
+-------------------------
+
+A second review of the plan raised two cases. Both were worked by reading the plan and the specification, and both held. Nothing was simulated, because the parts they concern are not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 34 14 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - 1
+     - The plan fixes the clock common mode at vdd - 0.28 V from an ideal source. The CML buffer that the plan names as the driver has a common mode of vdd - I x R / 2, which moves with the corner. At ss, 85 C, 1.14 V the track-side clock device has only 1.6 mV of VDS margin, so a real driver can take it out of saturation while every run with the ideal source passes.
+     - May fail division in the block with a real driver
+     - Specify a common-mode range taken from the driving buffer over PVT. Hold the sizing rules, and division of the extracted block, at both ends of that range.
+     - Not built yet. Listed in signoff/pending as arutile:sizing:script:common_mode_range and arutile:block:layout:common_mode_range.
+   * - 2
+     - The via stack from the ring's metal1 vss to the metal3 vss strap is missing. Magic joins every p-tap through one substrate node, so the net still extracts as vss, LVS matches, the simulation sees an ideal short and the ring check passes. A missing vdd connection hides behind the n-well taps in the same way.
+     - Costs headroom on silicon. About 0.64 mA returns through the substrate, which is 64 mV at 100 ohm against 1.6 mV of margin.
+     - The tap ring check extracts a copy with the tap contacts removed and requires the metal of every ring and of every supply-connected device terminal to reach its vdd or vss pin.
+     - Not built yet. Listed in signoff/pending as arutile:proof:tap_ring_check:supply_metal_path.

@@ -1,0 +1,1 @@
+This file is plain text, not a layout.

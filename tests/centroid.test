@@ -1,0 +1,103 @@
+# Centroid test of the tiled pairs
+
+source [file join [file dirname [info script]] helpers.tcl]
+source checks/centroid.tcl
+
+# Built pairs, found by their pattern property
+proc built_pairs {} {
+    set found {}
+    foreach path [lsort [glob -nocomplain build/mag/*.mag]] {
+        if {[dict exists [centroid::read_mag $path] properties pattern]} {
+            lappend found $path
+        }
+    }
+    return $found
+}
+
+test centroid-built-1 {every common-centroid pair has coinciding centroids} -body {
+    set paths [built_pairs]
+    if {[llength $paths] == 0} {
+        error "no tiled pair in build/mag; run make first"
+    }
+    set failures {}
+    foreach path $paths {
+        lassign [centroid::judge $path] status text
+        puts "  centroid: $text"
+        if {$status ne "pass"} {
+            lappend failures $text
+        }
+    }
+    join $failures \n
+} -result {}
+
+test centroid-built-2 {the interdigitated pair is offset by one two-finger unit} -body {
+    lassign [centroid::judge build/mag/pair_nfet_abab.mag] status text
+    set result [centroid::offset [centroid::fingers build/mag/pair_nfet_abab.mag]]
+    list $status [format %.3f [dict get $result dx]] [format %.3f [dict get $result dy]]
+} -result {pass 1.000 0.000}
+
+# Synthetic finger sets
+test centroid-offset-1 {ABBA fingers coincide} -body {
+    set result [centroid::offset {{a 0 0 0} {b 1 0 1} {b 2 0 1} {a 3 0 0}}]
+    list [dict get $result dx] [dict get $result dy]
+} -result {0.0 0.0}
+
+test centroid-offset-2 {a finger moved by one pitch shows half a pitch of offset} -body {
+    set result [centroid::offset {{a 0 0 0} {b 1 0 1} {b 2 0 1} {a 4 0 0}}]
+    dict get $result dx
+} -result {-0.5}
+
+test centroid-verdict-1 {an offset just inside the tolerance passes} -body {
+    lindex [centroid::verdict probe abba {{a 0 0 0} {b 0.0009 0 1}}] 0
+} -result pass
+
+test centroid-verdict-2 {an offset just past the tolerance fails} -body {
+    centroid::verdict probe abba {{a 0 0 0} {b 0.0011 0 1}}
+} -match glob -result {fail {probe: common-centroid centroids differ*}}
+
+test centroid-verdict-3 {a vertical offset just past the tolerance fails in the two-row pattern} -body {
+    lindex [centroid::verdict probe 2d {{a 0 0 0} {b 0 -0.0011 1}}] 0
+} -result fail
+
+test centroid-verdict-4 {more a fingers than b fingers fails} -body {
+    centroid::verdict probe abba {{a 0 0 0} {a 2 0 0} {b 1 0 1}}
+} -result {fail {probe: unequal finger counts, a 2 and b 1}}
+
+test centroid-verdict-5 {more b fingers than a fingers fails} -body {
+    centroid::verdict probe abba {{b 0 0 1} {b 2 0 1} {a 1 0 0}}
+} -result {fail {probe: unequal finger counts, a 1 and b 2}}
+
+test centroid-verdict-6 {a finger whose gate faces the other strap fails} -body {
+    lindex [centroid::verdict probe abba {{a 0 0 1} {b 1 0 1} {b 2 0 1} {a 3 0 0}}] 0
+} -result fail
+
+test centroid-verdict-7 {an unknown pattern is an error} -body {
+    centroid::verdict probe abcd {{a 0 0 0} {b 0 0 1}}
+} -returnCodes error -match glob -result {*unknown pattern*}
+
+test centroid-verdict-8 {a device with no finger is an error} -body {
+    centroid::verdict probe abba {{a 0 0 0}}
+} -returnCodes error -match glob -result {*device b has no finger}
+
+# Layout files written here
+test centroid-mag-1 {a pair with one finger off by one position fails} -body {
+    centroid::judge tests/cases/pair_abba_off_by_one.mag
+} -match glob -result {fail {pair_abba_off_by_one: common-centroid centroids differ*}}
+
+test centroid-mag-2 {a missing layout is an error} -body {
+    centroid::judge tests/cases/no_such_pair.mag
+} -returnCodes error -match glob -result {*no layout*}
+
+test centroid-mag-3 {a garbled transform is an error} -body {
+    centroid::judge tests/cases/pair_garbled_transform.mag
+} -returnCodes error -match glob -result {*garbled transform*}
+
+test centroid-mag-4 {a file that is not a Magic layout is an error} -body {
+    centroid::judge tests/cases/not_a_layout.mag
+} -returnCodes error -match glob -result {*not a Magic layout}
+
+test centroid-mag-5 {a pair without a pattern property is an error} -body {
+    centroid::judge tests/cases/pair_no_pattern.mag
+} -returnCodes error -match glob -result {*no pattern property}
+
+cleanupTests

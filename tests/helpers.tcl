@@ -1,0 +1,48 @@
+# Shared test helpers
+
+package require tcltest
+package require fileutil
+namespace import ::tcltest::*
+configure -verbose {start pass fail error}
+
+set ::root [file dirname [file dirname [file normalize [info script]]]]
+cd $::root
+
+# Run a script in Magic through the launcher: a list of exit status and output
+proc run_magic {script args} {
+    set status [catch {exec [info nameofexecutable] tilers/magic.tcl $script {*}$args 2>@1} output]
+    return [list $status $output]
+}
+
+proc scratch {} {
+    return [fileutil::maketempdir -prefix arutile]
+}
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Parameters of each primitive, read by running its file with stand-in tilers
+proc primitive_parameters {} {
+    set found {}
+    foreach path [lsort [glob primitives/*.tcl]] {
+        set child [interp create -safe]
+        $child eval {
+            namespace eval pair {}
+            namespace eval ptap_ring {}
+            set ::calls {}
+            proc pair::build {name args} { lappend ::calls [list pair $name $args] }
+            proc ptap_ring::build {name args} { lappend ::calls [list ptap_ring $name $args] }
+        }
+        $child eval [read_text $path]
+        foreach call [$child eval {set ::calls}] {
+            lassign $call tiler name params
+            dict set found $name [dict create tiler $tiler params $params file $path]
+        }
+        interp delete $child
+    }
+    return $found
+}

@@ -1,0 +1,106 @@
+# Leaf cells
+
+source [file join [file dirname [info script]] helpers.tcl]
+source tilers/grid.tcl
+source checks/centroid.tcl
+
+proc without_timestamps {path} {
+    join [lsearch -all -inline -not -glob [split [read_text $path] \n] "timestamp *"] \n
+}
+
+test leaf-redraw {the committed leaf cells are what cells/leaf.tcl draws} -body {
+    set out [scratch]
+    lassign [run_magic cells/leaf.tcl ARUTILE_OUT=$out] status output
+    if {$status} {
+        error "drawing failed: $output"
+    }
+    set committed [lsort [lmap path [glob cells/*.mag] { file tail $path }]]
+    set drawn [lsort [lmap path [glob -directory $out *.mag] { file tail $path }]]
+    set differ {}
+    foreach name $drawn {
+        if {$name ni $committed || [without_timestamps cells/$name] ne [without_timestamps [file join $out $name]]} {
+            lappend differ $name
+        }
+    }
+    puts "  leaf: [llength $drawn] cells redrawn"
+    file delete -force $out
+    list [expr {$committed eq $drawn}] $differ
+} -result {1 {}}
+
+test leaf-unknown-1 {a layer name the kit lacks stops the helper} -body {
+    lassign [run_magic tests/cases/unknown_layer.tcl] status output
+    list $status [regexp {unknown layer 'lvtn'} $output]
+} -result {1 1}
+
+test leaf-unknown-2 {a layer name the kit lacks fails the launcher when painted directly} -body {
+    lassign [run_magic tests/cases/raw_unknown_layer.tcl] status output
+    list $status [regexp {Unrecognized layer} $output]
+} -result {1 1}
+
+# Frame of a leaf cell from its name, in um
+proc frame {name} {
+    set height {}
+    if {[regexp {^(nfet|pfet)_(finger|dummy)_w([0-9p]+)_l([0-9p]+)$} $name -> kind role width length]} {
+        set width [string map {p .} $width]
+        set length [string map {p .} $length]
+        set height [grid::cell_height $width]
+        if {$role eq "finger"} {
+            return [list [grid::finger_pitch $length] $height]
+        }
+        return [list [grid::dummy_width $length] $height]
+    }
+    if {[regexp {^(nfet|pfet)_end_w([0-9p]+)$} $name -> kind width]} {
+        return [list [grid::frame end_width] [grid::cell_height [string map {p .} $width]]]
+    }
+    switch -- $name {
+        substrate_tap - nwell_tap { return [list [grid::frame tap_length] [grid::frame tap_height]] }
+        ptap_corner { return [list [grid::frame tap_height] [grid::frame tap_height]] }
+    }
+    return {}
+}
+
+test leaf-grid {every leaf cell lies inside a frame on the placement grid} -body {
+    set problems {}
+    foreach path [lsort [glob cells/*.mag]] {
+        set name [file rootname [file tail $path]]
+        set mag [centroid::read_mag $path]
+        set scale [dict get $mag scale]
+        set xs {}
+        set ys {}
+        dict for {layer boxes} [dict get $mag rects] {
+            foreach box $boxes {
+                lassign $box x1 y1 x2 y2
+                lappend xs [expr {$x1 * $scale}] [expr {$x2 * $scale}]
+                lappend ys [expr {$y1 * $scale}] [expr {$y2 * $scale}]
+            }
+        }
+        set low_x [tcl::mathfunc::min {*}$xs]
+        set low_y [tcl::mathfunc::min {*}$ys]
+        set high_x [tcl::mathfunc::max {*}$xs]
+        set high_y [tcl::mathfunc::max {*}$ys]
+        set frame [frame $name]
+        if {$frame eq ""} {
+            # via stacks are centred on their origin
+            if {abs($low_x + $high_x) > 1e-9 || abs($low_y + $high_y) > 1e-9} {
+                lappend problems "$name is not centred"
+            }
+            continue
+        }
+        lassign $frame width height
+        if {![grid::on_grid $width] || ![grid::on_grid $height]} {
+            lappend problems "$name frame $width x $height is off the grid"
+        }
+        if {$low_x < -1e-9 || $low_y < -1e-9 || $high_x > $width + 1e-9 || $high_y > $height + 1e-9} {
+            lappend problems "$name paint $low_x $low_y $high_x $high_y leaves its frame $width x $height"
+        }
+    }
+    join $problems \n
+} -result {}
+
+test leaf-families {nfet fingers in two widths and a pfet finger at L 0.35 um} -body {
+    set names [lmap path [glob cells/*_finger_*.mag] { file rootname [file tail $path] }]
+    set nfet_widths [lsort -unique [lmap name $names { if {![regexp {^nfet_finger_w([0-9p]+)_} $name -> width]} continue; set width }]]
+    list [expr {[llength $nfet_widths] >= 2}] [expr {[lsearch -glob $names pfet_finger_*_l0p35] >= 0}]
+} -result {1 1}
+
+cleanupTests

@@ -1,0 +1,50 @@
+# Bad tiler parameters are refused
+
+source [file join [file dirname [info script]] helpers.tcl]
+
+set out [scratch]
+lassign [run_magic tests/cases/bad_params.tcl ARUTILE_OUT=$out] status output
+set refusals {}
+foreach line [split $output \n] {
+    if {[regexp {^arutile: (refused|built) ([a-z_]+):? ?(.*)$} $line -> verdict name message]} {
+        dict set refusals $name [list $verdict $message]
+        puts "  $line"
+    }
+}
+
+proc refusal {name} {
+    if {![dict exists $::refusals $name]} {
+        return "case $name did not run"
+    }
+    return [dict get $::refusals $name]
+}
+
+test params-0 {the cases ran in Magic} -body {
+    list $status [dict size $refusals]
+} -result {0 12}
+
+foreach {name pattern} {
+    zero_fingers {pair: fingers must be a whole number of at least 1 a device, not '0'}
+    odd_abba {pair: ABBA needs an even finger count a device, not 3}
+    unknown_device {pair: unknown device 'nmos'*}
+    nfet_length {pair: length 0.149 um is under the nfet minimum of 0.15 um}
+    pfet_length {pair: length 0.345 um is under the pfet minimum of 0.35 um}
+    narrow {pair: width 0.41 um is under the nfet minimum of 0.42 um}
+    no_leaf {pair: no leaf cell nfet_finger_w3_l0p15*}
+    unknown_pattern {pair: unknown pattern 'abcd'*}
+    pair_kit {kit 'nokit' is not drawn here*}
+    ring_width {ptap_ring: inner width must be at least one tap, 0.5 um, not '0.45'}
+    ring_height {ptap_ring: inner height must be at least one tap, 0.5 um, not '0'}
+    ring_kit {kit 'nokit' is not drawn here*}
+} {
+    test params-$name "refused: $name" -body {
+        refusal $name
+    } -match glob -result [list refused $pattern]
+}
+
+test params-nothing-written {no refused call wrote a file} -body {
+    fileutil::find $out {file isfile}
+} -result {}
+
+file delete -force $out
+cleanupTests

@@ -1,0 +1,192 @@
+# Placement grid and drawing helpers
+
+namespace eval grid {
+    # placement grid and manufacturing grid, um
+    variable pitch 0.05
+    variable resolution 0.005
+
+    # rule values, um
+    variable rules [dict create \
+        licon 0.17 licon_space 0.17 licon_gate 0.055 licon_poly_diff 0.19 \
+        poly_space 0.21 poly_ext 0.13 diff_ext 0.25 poly_licon 0.05 poly_licon_end 0.08 \
+        li_width 0.17 li_space 0.17 li_licon_end 0.08 \
+        mcon 0.17 mcon_space 0.19 m1_mcon 0.03 m1_mcon_end 0.06 m1_space 0.14 \
+        via1 0.26 via1_end 0.03 via2 0.28 via2_m2_end 0.045 via2_m3 0.025 \
+        m2_space 0.14 m3_width 0.30 m3_space 0.30]
+
+    # cell frame, um
+    variable frame [dict create \
+        head 0.6 column 0.23 contact_x 0.03 end_width 0.25 \
+        strap_licon 0.235 tap_length 0.5 tap_height 0.6 \
+        dummy_gate_x 0.31 track_line 0.16]
+
+    # device kinds
+    variable devices [dict create \
+        nfet [dict create model sky130_fd_pr__nfet_01v8_lvt diff ndiff gate nfetlvt contact ndc \
+                  lmin 0.15 wmin 0.42 rail vss well {} tap substrate_tap] \
+        pfet [dict create model sky130_fd_pr__pfet_01v8_lvt diff pdiff gate pfetlvt contact pdc \
+                  lmin 0.35 wmin 0.42 rail vdd well nwell tap nwell_tap]]
+
+    # the only kit these cells are drawn for
+    variable kit sky130A
+}
+
+proc grid::rule {name} {
+    variable rules
+    return [dict get $rules $name]
+}
+
+proc grid::frame {name} {
+    variable frame
+    return [dict get $frame $name]
+}
+
+proc grid::device {kind {key ""}} {
+    variable devices
+    if {![dict exists $devices $kind]} {
+        error "unknown device '$kind'; known devices are [join [dict keys $devices] {, }]"
+    }
+    if {$key eq ""} {
+        return [dict get $devices $kind]
+    }
+    return [dict get $devices $kind $key]
+}
+
+# Snap to the manufacturing grid
+proc grid::snap {value} {
+    variable resolution
+    set steps [expr {round($value / $resolution)}]
+    return [format %.3f [expr {$steps * $resolution}]]
+}
+
+# Round up to the placement grid
+proc grid::up {value} {
+    variable pitch
+    set steps [expr {int(ceil($value / $pitch - 1e-6))}]
+    return [format %.3f [expr {$steps * $pitch}]]
+}
+
+proc grid::on_grid {value} {
+    variable pitch
+    set steps [expr {$value / $pitch}]
+    return [expr {abs($steps - round($steps)) < 1e-6}]
+}
+
+# Name fragment for a size in um, 0.15 -> 0p15
+proc grid::size_name {value} {
+    set text [string trimright [string trimright [format %.3f $value] 0] .]
+    return [string map {. p} $text]
+}
+
+proc grid::finger_name {kind role width length} {
+    switch -- $role {
+        finger - dummy { return "${kind}_${role}_w[size_name $width]_l[size_name $length]" }
+        end { return "${kind}_end_w[size_name $width]" }
+    }
+    error "unknown leaf role '$role'"
+}
+
+# Finger pitch for a gate length
+proc grid::finger_pitch {length} {
+    set pad [expr {max($length, [rule licon] + 2 * [rule poly_licon])}]
+    set contacted [expr {$length + [rule licon] + 2 * [rule licon_gate]}]
+    set pads [expr {$pad + [rule poly_space]}]
+    set padgate [expr {$pad / 2.0 + $length / 2.0 + [rule poly_space]}]
+    return [up [expr {max($contacted, $pads, $padgate)}]]
+}
+
+# Gate centre of a finger, midway between its contact column and the next
+proc grid::finger_gate {length} {
+    set pitch [finger_pitch $length]
+    set left [expr {[frame contact_x] + [rule licon]}]
+    set right [expr {$pitch + [frame contact_x]}]
+    return [snap [expr {($left + $right) / 2.0}]]
+}
+
+proc grid::dummy_width {length} {
+    set pad [expr {max($length, [rule licon] + 2 * [rule poly_licon])}]
+    set gate [expr {[frame dummy_gate_x] + $length / 2.0}]
+    set tie [expr {$gate + [rule licon] / 2.0 + [rule li_space]}]
+    set diff [expr {[frame dummy_gate_x] + $length + [rule licon_gate] - [frame contact_x]}]
+    set padgap [expr {$gate + $pad + [rule poly_space] - [finger_gate $length]}]
+    return [up [expr {max($tie, $diff, $padgap)}]]
+}
+
+proc grid::cell_height {width} {
+    return [snap [expr {$width + 2 * [frame head]}]]
+}
+
+# Paint with a check of the layer name, since Magic only warns on a name it does not know
+proc grid::paint {layer x1 y1 x2 y2} {
+    if {[tech layers $layer] eq ""} {
+        error "unknown layer '$layer' for [tech name]"
+    }
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "empty rectangle of $layer: $x1 $y1 $x2 $y2"
+    }
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    ::magic::paint $layer
+}
+
+# Place a leaf with its frame's lower left corner at x y
+proc grid::place {cell instance x y {orient N} {size {0 0}}} {
+    lassign $size width height
+    switch -- $orient {
+        N { set ox $x; set oy $y; set code {} }
+        v { set ox $x; set oy [expr {$y + $height}]; set code v }
+        h { set ox [expr {$x + $width}]; set oy $y; set code h }
+        180 { set ox [expr {$x + $width}]; set oy [expr {$y + $height}]; set code 180 }
+        90 { set ox $x; set oy [expr {$y + $width}]; set code 90 }
+        default { error "unknown orientation '$orient'" }
+    }
+    set command [list getcell $cell]
+    if {$code ne ""} {
+        lappend command $code
+    }
+    lappend command child 0 0 parent [snap $ox]um [snap $oy]um
+    eval $command
+    identify $instance
+}
+
+# Place a cell centred at x y, for via stacks
+proc grid::place_centred {cell instance x y {orient N}} {
+    set command [list getcell $cell]
+    if {$orient ne "N"} {
+        lappend command $orient
+    }
+    lappend command child 0 0 parent [snap $x]um [snap $y]um
+    eval $command
+    identify $instance
+}
+
+# Label a port on metal1 over a small pad painted in this cell
+proc grid::port {name index x y {layer metal1}} {
+    set half 0.07
+    paint $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    label $name c $layer
+    ::magic::port make $index
+}
+
+proc grid::check_kit {asked} {
+    variable kit
+    if {$asked ne $kit} {
+        error "kit '$asked' is not drawn here; the leaf cells are drawn for $kit"
+    }
+}
+
+# Start an empty cell, refusing to reuse a name already loaded
+proc grid::start {name} {
+    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
+        error "cell '$name' is already loaded"
+    }
+    cellname create $name
+    load $name -silent
+    box values 0 0 0 0
+}
+
+proc grid::finish {name folder} {
+    file mkdir $folder
+    save [file join $folder $name]
+    puts "arutile: wrote [file join $folder $name].mag"
+}

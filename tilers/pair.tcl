@@ -1,0 +1,303 @@
+# Matched pair tiler
+
+namespace eval pair {
+    variable defaults [dict create \
+        device nfet pattern abba fingers 4 width 1 length 0.15 \
+        sensitive 1 kit sky130A folder build]
+    variable patterns {abab abba 2d}
+}
+
+# Check parameters before anything is drawn
+proc pair::check {name options} {
+    variable defaults
+    variable patterns
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        error "pair: cell name '$name' must be lower case letters, digits and underscores"
+    }
+    foreach key [dict keys $options] {
+        if {![dict exists $defaults $key]} {
+            error "pair: unknown parameter '$key'"
+        }
+    }
+    set params [dict merge $defaults $options]
+    dict with params {}
+
+    grid::check_kit $kit
+    if {[catch {grid::device $device} message]} {
+        error "pair: $message"
+    }
+    if {$pattern ni $patterns} {
+        error "pair: unknown pattern '$pattern'; the patterns are [join $patterns {, }]"
+    }
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "pair: fingers must be a whole number of at least 1 a device, not '$fingers'"
+    }
+    if {$fingers % 2} {
+        switch -- $pattern {
+            abba { error "pair: ABBA needs an even finger count a device, not $fingers" }
+            abab { error "pair: ABAB places two-finger units that share a drain, so it needs an even finger count, not $fingers" }
+            2d { error "pair: a two-row centroid splits each device over two rows, so it needs an even finger count, not $fingers" }
+        }
+    }
+    foreach key {width length} {
+        if {![string is double -strict [set $key]] || [set $key] <= 0} {
+            error "pair: $key must be a positive number of um, not '[set $key]'"
+        }
+    }
+    set lmin [grid::device $device lmin]
+    if {$length < $lmin - 1e-9} {
+        error "pair: length $length um is under the $device minimum of $lmin um"
+    }
+    set wmin [grid::device $device wmin]
+    if {$width < $wmin - 1e-9} {
+        error "pair: width $width um is under the $device minimum of $wmin um"
+    }
+    foreach role {finger dummy end} {
+        set leaf [grid::finger_name $device $role $width $length]
+        if {![file isfile [file join cells $leaf.mag]]} {
+            error "pair: no leaf cell $leaf for a $device of W $width um and L $length um"
+        }
+    }
+    return $params
+}
+
+# Finger order of each row, A and B
+proc pair::rows {pattern fingers} {
+    set order {}
+    switch -- $pattern {
+        abba {
+            for {set index 0} {$index < 2 * $fingers} {incr index} {
+                lappend order [expr {(($index + 1) / 2) % 2 ? "B" : "A"}]
+            }
+            return [list $order]
+        }
+        abab {
+            for {set index 0} {$index < 2 * $fingers} {incr index} {
+                lappend order [expr {($index / 2) % 2 ? "B" : "A"}]
+            }
+            return [list $order]
+        }
+        2d {
+            for {set index 0} {$index < $fingers} {incr index} {
+                lappend order [expr {(($index + 1) / 2) % 2 ? "B" : "A"}]
+            }
+            return [list $order [string map {A B B A} $order]]
+        }
+    }
+}
+
+# Net of each diffusion region between and beside the fingers
+proc pair::regions {order} {
+    set count [llength $order]
+
+    # source and drain regions alternate, and the device may change only at a source
+    foreach offset {0 1} {
+        set nets {}
+        set valid 1
+        for {set region 0} {$region <= $count} {incr region} {
+            if {($region + $offset) % 2 == 0} {
+                lappend nets s
+                continue
+            }
+            set left [lindex $order [expr {$region - 1}]]
+            set right [lindex $order $region]
+            if {$left ne "" && $right ne "" && $left ne $right} {
+                set valid 0
+                break
+            }
+            lappend nets d[string tolower [expr {$left ne "" ? $left : $right}]]
+        }
+        if {$valid} {
+            return $nets
+        }
+    }
+    error "pair: finger order [join $order {}] puts a drain between two devices"
+}
+
+proc pair::net {region} {
+    return [dict get {da da db db s s} $region]
+}
+
+# Draw one row of fingers with its dummies and drain and source tracks
+proc pair::row {params index order base} {
+    dict with params {}
+    set pitch [grid::finger_pitch $length]
+    set dummy [grid::dummy_width $length]
+    set end [grid::frame end_width]
+    set height [grid::cell_height $width]
+    set count [llength $order]
+    set regions [regions $order]
+    set bottom [expr {$base + [grid::frame head]}]
+    set top [expr {$bottom + $width}]
+
+    # dummies, fingers and the end column
+    grid::place [grid::finger_name $device dummy $width $length] dummy_${index}_l 0 $base N [list $dummy $height]
+    for {set finger 0} {$finger < $count} {incr finger} {
+        set letter [string tolower [lindex $order $finger]]
+        set orient [expr {$letter eq "a" ? "N" : "v"}]
+        set x [expr {$dummy + $finger * $pitch}]
+        grid::place [grid::finger_name $device finger $width $length] ${letter}_${index}_$finger $x $base $orient [list $pitch $height]
+    }
+    set x [expr {$dummy + $count * $pitch}]
+    grid::place [grid::finger_name $device end $width $length] end_$index $x $base N [list $end $height]
+    grid::place [grid::finger_name $device dummy $width $length] dummy_${index}_r [expr {$x + $end}] $base h [list $dummy $height]
+
+    # tracks: da at the bottom, s in the middle, db at the top
+    set edge [expr {[grid::rule via1] / 2.0 + 0.005}]
+    set tracks [dict create \
+        da [grid::snap [expr {$bottom + $edge}]] \
+        s [grid::snap [expr {($bottom + $top) / 2.0}]] \
+        db [grid::snap [expr {$top - $edge}]]]
+    set first [expr {$dummy + [grid::frame contact_x] + [grid::rule licon] / 2.0}]
+    set last [expr {$first + $count * $pitch}]
+    set reach [expr {[grid::rule via1] / 2.0 + [grid::rule via1_end]}]
+    set half [expr {[grid::frame track_line] / 2.0}]
+    dict for {net y} $tracks {
+        grid::paint metal2 [expr {$first - $reach}] [expr {$y - $half}] [expr {$last + $reach}] [expr {$y + $half}]
+    }
+
+    # one via from each column to its track
+    set columns {}
+    for {set region 0} {$region <= $count} {incr region} {
+        set net [net [lindex $regions $region]]
+        set x [expr {$first + $region * $pitch}]
+        grid::place_centred via_m1_m2 via_${index}_$region $x [dict get $tracks $net]
+        dict lappend columns $net $x
+    }
+
+    set strap [expr {[grid::frame strap_licon] + [grid::rule licon] / 2.0}]
+    return [dict create order $order regions $regions tracks $tracks columns $columns \
+        top_strap [expr {$top + $strap}] bottom_strap [expr {$bottom - $strap}] \
+        first $first last $last width [expr {2 * $dummy + $count * $pitch + $end}] \
+        strap_left $dummy strap_right [expr {$dummy + $count * $pitch + $end}]]
+}
+
+# Row of taps along x
+proc pair::taps {device index y length} {
+    set tap [grid::device $device tap]
+    set step [grid::frame tap_length]
+    set count [expr {int(ceil($length / $step - 1e-6))}]
+    for {set cell 0} {$cell < $count} {incr cell} {
+        grid::place $tap tap_${index}_$cell [expr {$cell * $step}] $y N [list $step [grid::frame tap_height]]
+    }
+    return [expr {$count * $step}]
+}
+
+# Metal3 line between two points on one x, with via stacks at both ends
+proc pair::riser {net x y1 y2} {
+    set half [expr {[grid::rule m3_width] / 2.0}]
+    grid::paint metal3 [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+    grid::place_centred via_m2_m3 riser_${net}_0 $x $y1
+    grid::place_centred via_m2_m3 riser_${net}_1 $x $y2
+}
+
+# Gate strap up to metal2, with a stub out to x for a riser
+proc pair::gate_stub {net row y from to} {
+    grid::place_centred via_m1_m2 gate_${net}_$row $from $y 90
+    set half [expr {[grid::rule via1] / 2.0}]
+    grid::paint metal2 [expr {min($from, $to) - $half}] [expr {$y - $half}] [expr {max($from, $to) + $half}] [expr {$y + $half}]
+}
+
+proc pair::build {name args} {
+    set params [check $name $args]
+    dict with params {}
+    set orders [rows $pattern $fingers]
+    set height [grid::cell_height $width]
+    set tap_height [grid::frame tap_height]
+    set rail [grid::device $device rail]
+    puts "arutile: pair $name: $device W $width L $length, $pattern, $fingers fingers a device"
+
+    grid::start $name
+
+    # rows between tap rows
+    set y 0
+    set widths {}
+    set rows {}
+    for {set index 0} {$index < [llength $orders]} {incr index} {
+        set y [expr {$y + $tap_height}]
+        set order [lindex $orders $index]
+        puts "arutile:   row $index: [join $order {}]"
+        set row [row $params $index $order $y]
+        lappend rows $row
+        lappend widths [dict get $row width]
+        set y [expr {$y + $height}]
+    }
+    set span [tcl::mathfunc::max {*}$widths]
+    set tap_span $span
+    for {set index 0} {$index <= [llength $orders]} {incr index} {
+        set tap_y [expr {$index * ($tap_height + $height)}]
+        set tap_span [taps $device $index $tap_y $span]
+    }
+    set total [expr {$y + $tap_height}]
+
+    # join the rows of a two-row centroid in metal3
+    if {[llength $rows] == 2} {
+        lassign $rows lower upper
+        set left [expr {[dict get $lower strap_left] - 0.35}]
+        set right [expr {[dict get $lower strap_right] + 0.35}]
+        set in_left [expr {[dict get $lower strap_left] + 0.16}]
+        set in_right [expr {[dict get $lower strap_right] - 0.16}]
+        foreach row $rows number {0 1} {
+            gate_stub ga $number [dict get $row top_strap] $in_left $left
+            gate_stub gb $number [dict get $row bottom_strap] $in_right $right
+        }
+        riser ga $left [dict get $lower top_strap] [dict get $upper top_strap]
+        riser gb $right [dict get $lower bottom_strap] [dict get $upper bottom_strap]
+        set first [dict get $lower first]
+        set step [expr {([dict get $lower last] - $first) / 4.0}]
+        foreach net {da s db} slot {1 2 3} {
+            set x [grid::snap [expr {$first + $slot * $step}]]
+            riser $net $x [dict get $lower tracks $net] [dict get $upper tracks $net]
+        }
+    }
+
+    # n-well over the whole pfet pair
+    if {[grid::device $device well] ne ""} {
+        grid::paint nwell -0.2 0 [expr {max($span, $tap_span) + 0.2}] $total
+    }
+
+    # ports on metal1 of the lowest row
+    set row [lindex $rows 0]
+    set middle [expr {([dict get $row tracks da] + [dict get $row tracks s]) / 2.0}]
+    set index 1
+    foreach net {da db} {
+        grid::port $net $index [lindex [dict get $row columns $net] 0] $middle
+        incr index
+    }
+    set strap_x [expr {[dict get $row strap_left] + 0.1}]
+    grid::port ga $index $strap_x [dict get $row top_strap]
+    incr index
+    grid::port gb $index $strap_x [dict get $row bottom_strap]
+    incr index
+    grid::port s $index [lindex [dict get $row columns s] 0] $middle
+    incr index
+    grid::port $rail $index 0.25 [expr {$tap_height / 2.0}]
+
+    # tags for checks and later tilers
+    property generator tilers/pair.tcl
+    property device $device
+    property pattern $pattern
+    property fingers $fingers
+    property sensitive $sensitive
+    grid::finish $name [file join $folder mag]
+
+    # schematic, written from the parameters
+    set model [grid::device $device model]
+    set devices {}
+    foreach row $rows index {0 1} {
+        if {$row eq ""} {
+            continue
+        }
+        set order [dict get $row order]
+        set regions [dict get $row regions]
+        set count [llength $order]
+        lappend devices [dict create name XD${index}L pins [list [net [lindex $regions 0]] $rail $rail $rail] model $model w $width l $length]
+        for {set finger 0} {$finger < $count} {incr finger} {
+            set letter [string tolower [lindex $order $finger]]
+            lappend devices [dict create name X[string toupper $letter]${index}_$finger \
+                pins [list d$letter g$letter s $rail] model $model w $width l $length]
+        }
+        lappend devices [dict create name XD${index}R pins [list [net [lindex $regions end]] $rail $rail $rail] model $model w $width l $length]
+    }
+    spice::write [file join $folder spice $name.spice] $name [list da db ga gb s $rail] $devices "tilers/pair.tcl"
+}

@@ -1,0 +1,99 @@
+# arutile
+
+arutile is a library of analog layout for the SkyWater SKY130 process. Its leaf cells are drawn by hand in Magic, one .mag file each in cells/, and all of them sit on one placement grid so that they abut. Tcl tilers in tilers/ place the leaf cells into matched primitives and write a SPICE netlist beside every layout they draw. The library will later be proved by a quadrature LO divider built from these primitives. The divider runs at 1.2 V, takes a 1344 MHz differential clock and delivers I and Q at 672 MHz.
+
+## What you need
+
+The following tools must be on your PATH.
+
+| Tool | Used for |
+|---|---|
+| Magic 8.3 | Drawing the leaf cells, running the tilers, DRC and extraction |
+| netgen | LVS |
+| ngspice | Testbenches |
+| KLayout | The kit's DRC deck, which signoff runs |
+| xschem | Schematics and the block's symbol |
+| tclsh 8.6 with tcllib | The tests (tcltest) and scripts that run outside Magic |
+| signoff | The machine's sign-off command |
+
+The process kit is sky130A under $PDK_ROOT. Magic is always started in batch mode with the kit's startup file:
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+```
+
+`signoff` judges what the project has built and builds nothing itself. Only a run whose last line reads SIGNOFF PASS counts as signed off. A run that ends with SIGNOFF OPEN had failures, but every one of them is listed in signoff/pending, so it does not stop CI. It is still not a sign-off. Run `signoff help` for the rest of its options.
+
+## Building and testing
+
+You run everything from the top of the repository.
+
+| Command | What it does |
+|---|---|
+| `make` | Builds every layout and netlist from source into build/ (build/mag/NAME.mag and build/spice/NAME.spice) |
+| `make test` | Runs the tcltest tests in tests/, then `signoff run signoff/primitives.toml`, and prints signoff/pending and tests/misses |
+| `make cells` | Redraws the committed leaf cells in cells/ from cells/leaf.tcl |
+
+The leaf cells are committed, so you only need `make cells` after you change cells/leaf.tcl. Commit the redrawn cells together with the script. Everything in build/ is generated and is not committed.
+
+A test case that fails and is kept as a known weakness is listed in tests/misses. It is printed by `make test` but does not fail the run.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | Leaf cells, one .mag each, and the script that draws them |
+| tilers/ | Tiler procedures, one file per primitive kind, with the shared grid, geometry and netlist helpers |
+| primitives/ | The three parameter sets of each tiler |
+| checks/ | Layout checks written for the project |
+| tests/ | Tests, with cases/ for inputs written here, fixtures/ for files taken from elsewhere, faults/ for planted bugs, and the misses list |
+| signoff/ | Sign-off configurations, the specification and the pending list |
+| doc/ | The design review table |
+
+Four more folders will be added as the divider is built. sizing/ will hold the sizing script driven by ngspice sweeps at every corner, block/ the divider's schematic and tiling script, benches/ its ngspice testbenches, and views/ the xschem symbol, LEF and behavioural Verilog.
+
+## Leaf cells
+
+Every leaf cell is drawn by cells/leaf.tcl with Magic paint commands and no kit cell or device generator. Its frame is a whole number of 0.05 um grid steps, so neighbours abut without gaps. A finger has its source or drain contact column on the left and its gate in the middle, and the next finger's column closes it on the right, so neighbours share diffusion. Each finger carries gate straps in li and metal1 at both heads but contacts its gate at the top only. A finger placed upside down therefore joins the bottom strap, which is how the two devices of a pair reach separate gate nets.
+
+| Cell | Contents |
+|---|---|
+| nfet_finger_w1_l0p15, nfet_finger_w2_l0p15 | One nfet_01v8_lvt gate, W 1 or 2 um, L 0.15 um, with its contact column |
+| pfet_finger_w1_l0p35, pfet_finger_w2_l0p35 | One pfet_01v8_lvt gate, L 0.35 um, in n-well |
+| nfet_dummy_*, pfet_dummy_* | Dummy gate at a row end, tied in li to an outer column on the rail |
+| nfet_end_*, pfet_end_* | The last contact column of a row |
+| substrate_tap, nwell_tap | A p-tap or n-tap stripe with metal1 over the whole cell |
+| ptap_corner | The corner piece of a p-tap ring |
+| via_li_m1, via_m1_m2, via_m2_m3 | Via stacks, centred on their origin |
+
+Magic accepts a layer name that it does not know with only a warning. The drawing helper therefore refuses such a name, and the batch launcher (tilers/magic.tcl) fails any run whose log reports one.
+
+## Primitives
+
+Two tilers are built so far. Each runs inside Magic, refuses bad parameters with a message before it writes anything, and prints its progress as it goes.
+
+The `pair` tiler places two matched devices from nfet_01v8_lvt or pfet_01v8_lvt fingers. It draws three patterns:
+
+| Pattern | Arrangement |
+|---|---|
+| Interdigitated | ABAB, in two-finger units that share a drain |
+| Common centroid | ABBA in one row |
+| Two-row common centroid | Two rows placed so that both devices share one centroid in x and y |
+
+Every row has a dummy finger at both ends, and each pair has a row of substrate taps (nfet) or n-well taps (pfet) of its own. A pair is tagged sensitive through the parameter `sensitive`, which is on by default because pairs serve as clock and converter input pairs.
+
+The `ptap_ring` tiler draws a closed p-tap ring around an inner area of the size you give. The size is rounded up to the 0.5 um tap pitch. A ring is never tagged sensitive.
+
+Each tiler is built at three parameter sets, which are kept in primitives/.
+
+## Specification and sign-off
+
+The specification is signoff/primitives.limits.toml for the primitive library and signoff/iq_divider.limits.toml for the divider. Both are copied unchanged from the project's locked specification and must not be edited. signoff/primitives.toml includes the first and lists the cells that are built.
+
+The p-tap rings hold no device, and the sign-off's LVS fails every analog cell whose schematic holds none. Their LVS items are therefore listed in signoff/pending as a fault of the command, and tests/ring.test stands in: it extracts each ring with Magic and requires one net, vss, and no device.
+
+A row of the specification that is not met yet, and a part of the library that is not built yet, is listed in signoff/pending with a short reason. signoff still runs and prints such a row. Once a row is met it must be removed from the list, and from then on a miss fails the run.
+
+## Continuous integration
+
+CI runs `.ci/run` on every landing. The script installs tcllib with apt-get and checks that magic, netgen, ngspice, klayout and signoff are on PATH, stopping with a clear message when one is missing. It then runs `make test` with HOME set to a new empty folder, so that no setting of yours can affect the result. CI fails whenever `make test` fails, and its log ends with signoff/pending and tests/misses.
