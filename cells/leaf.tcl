@@ -88,49 +88,45 @@ proc leaf::tag {role} {
     property role $role
 }
 
+# Start a cell of a finger row: diffusion across its width, and the well of a pfet
+proc leaf::body {name kind width cell_width} {
+    set bottom [grid::frame head]
+    set top [expr {$bottom + $width}]
+    grid::start $name
+    grid::paint [grid::device $kind diff] 0 $bottom $cell_width $top
+    if {[grid::device $kind well] ne ""} {
+        grid::paint nwell 0 0 $cell_width [grid::cell_height $width]
+    }
+    return [list $bottom $top]
+}
+
+# Gate straps and the source or drain column at the left edge
+proc leaf::signal_side {kind cell_width bottom top} {
+    straps $cell_width $bottom $top
+    column $kind [grid::frame contact_x] $bottom $top [expr {$bottom - 0.025}] [expr {$top + 0.025}]
+}
+
 # One finger: contact column on the left, gate, diffusion up to the next column
 proc leaf::finger {kind width length} {
     set name [grid::finger_name $kind finger $width $length]
     set pitch [grid::finger_pitch $length]
-    set height [grid::cell_height $width]
-    set bottom [grid::frame head]
-    set top [expr {$bottom + $width}]
-    grid::start $name
-
-    # diffusion and well
-    grid::paint [grid::device $kind diff] 0 $bottom $pitch $top
-    if {[grid::device $kind well] ne ""} {
-        grid::paint nwell 0 0 $pitch $height
-    }
-
-    # straps, column and gate
-    straps $pitch $bottom $top
-    column $kind [grid::frame contact_x] $bottom $top [expr {$bottom - 0.025}] [expr {$top + 0.025}]
+    lassign [body $name $kind $width $pitch] bottom top
+    signal_side $kind $pitch $bottom $top
     gate $kind [grid::finger_gate $length] $length $bottom $top
     tag finger
-    property gate_centre "[grid::finger_gate $length] [grid::snap [expr {$bottom + $width / 2.0}]]"
     return $name
 }
 
 # Dummy end: gate tied in li to an outer column on the rail
 proc leaf::dummy {kind width length} {
     set name [grid::finger_name $kind dummy $width $length]
-    set cell_width [grid::dummy_width $length]
-    set height [grid::cell_height $width]
-    set bottom [grid::frame head]
-    set top [expr {$bottom + $width}]
     set licon [grid::rule licon]
     set rail [expr {[grid::frame contact_x] + 0.03}]
     set centre [grid::snap [expr {[grid::frame dummy_gate_x] + $length / 2.0}]]
-    grid::start $name
-
-    grid::paint [grid::device $kind diff] 0 $bottom $cell_width $top
-    if {[grid::device $kind well] ne ""} {
-        grid::paint nwell 0 0 $cell_width $height
-    }
+    lassign [body $name $kind $width [grid::dummy_width $length]] bottom top
 
     # rail column over the whole height, so it meets the tap rows
-    lassign [column $kind $rail $bottom $top 0 $height] li_bottom li_top
+    lassign [column $kind $rail $bottom $top 0 [grid::cell_height $width]] li_bottom li_top
     set tie_bottom [expr {$top + [grid::frame strap_licon]}]
     grid::paint locali $rail $li_top [expr {$rail + $licon}] [expr {$tie_bottom + $licon}]
     set end [grid::rule li_licon_end]
@@ -144,17 +140,8 @@ proc leaf::dummy {kind width length} {
 proc leaf::end {kind width} {
     set name [grid::finger_name $kind end $width 0]
     set cell_width [grid::frame end_width]
-    set height [grid::cell_height $width]
-    set bottom [grid::frame head]
-    set top [expr {$bottom + $width}]
-    grid::start $name
-
-    grid::paint [grid::device $kind diff] 0 $bottom $cell_width $top
-    if {[grid::device $kind well] ne ""} {
-        grid::paint nwell 0 0 $cell_width $height
-    }
-    straps $cell_width $bottom $top
-    column $kind [grid::frame contact_x] $bottom $top [expr {$bottom - 0.025}] [expr {$top + 0.025}]
+    lassign [body $name $kind $width $cell_width] bottom top
+    signal_side $kind $cell_width $bottom $top
     tag end
     return $name
 }

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797752599
+timestamp 1797752807
 << nmoslvt >>
 rect 62 120 92 320
 << ndiff >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797752599
+timestamp 1797752807
 << ndiff >>
 rect 0 305 50 320
 rect 0 271 6 305

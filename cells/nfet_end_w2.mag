@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797752599
+timestamp 1797752807
 << ndiff >>
 rect 0 507 50 520
 rect 0 473 6 507

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797752599
+timestamp 1797752807
 << nmoslvt >>
 rect 58 120 88 320
 << ndiff >>
@@ -61,7 +61,6 @@ rect 40 131 46 165
 rect 0 115 46 131
 rect 0 33 100 79
 << properties >>
-string gate_centre 0.365 1.100
 string generator cells/leaf.tcl
 string role finger
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797752599
+timestamp 1797752807
 << nmoslvt >>
 rect 58 120 88 520
 << ndiff >>
@@ -85,7 +85,6 @@ rect 40 159 46 193
 rect 0 115 46 159
 rect 0 33 100 79
 << properties >>
-string gate_centre 0.365 1.600
 string generator cells/leaf.tcl
 string role finger
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797752599
+timestamp 1797752807
 << nwell >>
 rect 0 0 50 640
 << pdiff >>

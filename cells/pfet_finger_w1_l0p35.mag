@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797752599
+timestamp 1797752807
 << nwell >>
 rect 0 0 130 440
 << pmoslvt >>
@@ -62,7 +62,6 @@ rect 40 131 46 165
 rect 0 115 46 131
 rect 0 33 130 79
 << properties >>
-string gate_centre 0.440 1.100
 string generator cells/leaf.tcl
 string role finger
 << end >>

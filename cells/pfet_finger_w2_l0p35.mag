@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797752599
+timestamp 1797752807
 << nwell >>
 rect 0 0 130 640
 << pmoslvt >>
@@ -86,7 +86,6 @@ rect 40 159 46 193
 rect 0 115 46 159
 rect 0 33 130 79
 << properties >>
-string gate_centre 0.440 1.600
 string generator cells/leaf.tcl
 string role finger
 << end >>

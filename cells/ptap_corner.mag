@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1797752599
+timestamp 1797752807
 << psubdiff >>
 rect 18 42 42 60
 rect 18 18 60 42

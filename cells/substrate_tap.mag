@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797752599
+timestamp 1797752807
 << psubdiff >>
 rect 0 77 100 84
 rect 0 43 33 77

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797752599
+timestamp 1797752807
 << locali >>
 rect -17 17 17 33
 rect -17 -33 17 -17

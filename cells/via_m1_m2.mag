@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1797752599
+timestamp 1797752807
 << metal1 >>
 rect -13 13 13 16
 rect -13 -16 13 -13

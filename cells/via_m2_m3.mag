@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797752599
+timestamp 1797752807
 << metal2 >>
 rect -37 -28 -28 28
 rect 28 -28 37 28

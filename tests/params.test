@@ -21,11 +21,14 @@ proc refusal {name} {
 
 test params-0 {the cases ran in Magic} -body {
     list $status [dict size $refusals]
-} -result {0 12}
+} -result {0 15}
 
 foreach {name pattern} {
     zero_fingers {pair: fingers must be a whole number of at least 1 a device, not '0'}
-    odd_abba {pair: ABBA needs an even finger count a device, not 3}
+    odd_abba {pair: ABBA places two-finger units that share a drain in A B B A order, so it needs a multiple of 4 fingers a device, not 3}
+    abba_six {pair: ABBA places two-finger units that share a drain in A B B A order, so it needs a multiple of 4 fingers a device, not 6}
+    odd_abab {pair: ABAB places two-finger units that share a drain, so it needs an even finger count a device, not 3}
+    two_row_six {pair: a two-row centroid places one two-finger unit or more of each device in each row, so it needs a multiple of 4 fingers a device, not 6}
     unknown_device {pair: unknown device 'nmos'*}
     nfet_length {pair: length 0.149 um is under the nfet minimum of 0.15 um}
     pfet_length {pair: length 0.345 um is under the pfet minimum of 0.35 um}

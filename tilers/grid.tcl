@@ -132,24 +132,17 @@ proc grid::paint {layer x1 y1 x2 y2} {
 proc grid::place {cell instance x y {orient N} {size {0 0}}} {
     lassign $size width height
     switch -- $orient {
-        N { set ox $x; set oy $y; set code {} }
-        v { set ox $x; set oy [expr {$y + $height}]; set code v }
-        h { set ox [expr {$x + $width}]; set oy $y; set code h }
-        180 { set ox [expr {$x + $width}]; set oy [expr {$y + $height}]; set code 180 }
-        90 { set ox $x; set oy [expr {$y + $width}]; set code 90 }
+        N { place_origin $cell $instance $x $y N }
+        v { place_origin $cell $instance $x [expr {$y + $height}] v }
+        h { place_origin $cell $instance [expr {$x + $width}] $y h }
+        180 { place_origin $cell $instance [expr {$x + $width}] [expr {$y + $height}] 180 }
+        90 { place_origin $cell $instance $x [expr {$y + $width}] 90 }
         default { error "unknown orientation '$orient'" }
     }
-    set command [list getcell $cell]
-    if {$code ne ""} {
-        lappend command $code
-    }
-    lappend command child 0 0 parent [snap $ox]um [snap $oy]um
-    eval $command
-    identify $instance
 }
 
-# Place a cell centred at x y, for via stacks
-proc grid::place_centred {cell instance x y {orient N}} {
+# Place a cell with its origin at x y, as for the centred via stacks
+proc grid::place_origin {cell instance x y {orient N}} {
     set command [list getcell $cell]
     if {$orient ne "N"} {
         lappend command $orient
@@ -173,6 +166,21 @@ proc grid::check_kit {asked} {
     if {$asked ne $kit} {
         error "kit '$asked' is not drawn here; the leaf cells are drawn for $kit"
     }
+}
+
+# Merge a tiler's parameters over its defaults, refusing unknown keys and kits
+proc grid::parameters {tiler name defaults options} {
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        error "$tiler: cell name '$name' must be lower case letters, digits and underscores"
+    }
+    foreach key [dict keys $options] {
+        if {![dict exists $defaults $key]} {
+            error "$tiler: unknown parameter '$key'"
+        }
+    }
+    set params [dict merge $defaults $options]
+    check_kit [dict get $params kit]
+    return $params
 }
 
 # Start an empty cell, refusing to reuse a name already loaded

@@ -11,18 +11,9 @@ namespace eval pair {
 proc pair::check {name options} {
     variable defaults
     variable patterns
-    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
-        error "pair: cell name '$name' must be lower case letters, digits and underscores"
-    }
-    foreach key [dict keys $options] {
-        if {![dict exists $defaults $key]} {
-            error "pair: unknown parameter '$key'"
-        }
-    }
-    set params [dict merge $defaults $options]
+    set params [grid::parameters pair $name $defaults $options]
     dict with params {}
 
-    grid::check_kit $kit
     if {[catch {grid::device $device} message]} {
         error "pair: $message"
     }
@@ -32,11 +23,21 @@ proc pair::check {name options} {
     if {![string is integer -strict $fingers] || $fingers < 1} {
         error "pair: fingers must be a whole number of at least 1 a device, not '$fingers'"
     }
-    if {$fingers % 2} {
-        switch -- $pattern {
-            abba { error "pair: ABBA needs an even finger count a device, not $fingers" }
-            abab { error "pair: ABAB places two-finger units that share a drain, so it needs an even finger count, not $fingers" }
-            2d { error "pair: a two-row centroid splits each device over two rows, so it needs an even finger count, not $fingers" }
+    switch -- $pattern {
+        abab {
+            if {$fingers % 2} {
+                error "pair: ABAB places two-finger units that share a drain, so it needs an even finger count a device, not $fingers"
+            }
+        }
+        abba {
+            if {$fingers % 4} {
+                error "pair: ABBA places two-finger units that share a drain in A B B A order, so it needs a multiple of 4 fingers a device, not $fingers"
+            }
+        }
+        2d {
+            if {$fingers % 4} {
+                error "pair: a two-row centroid places one two-finger unit or more of each device in each row, so it needs a multiple of 4 fingers a device, not $fingers"
+            }
         }
     }
     foreach key {width length} {
@@ -61,25 +62,28 @@ proc pair::check {name options} {
     return $params
 }
 
-# Finger order of each row, A and B
+# Finger order of each row, A and B, in two-finger units that share a drain
 proc pair::rows {pattern fingers} {
     set order {}
     switch -- $pattern {
         abba {
             for {set index 0} {$index < 2 * $fingers} {incr index} {
-                lappend order [expr {(($index + 1) / 2) % 2 ? "B" : "A"}]
+                set unit [expr {$index / 2}]
+                lappend order [expr {(($unit + 1) / 2) % 2 ? "B" : "A"}]
             }
             return [list $order]
         }
         abab {
             for {set index 0} {$index < 2 * $fingers} {incr index} {
-                lappend order [expr {($index / 2) % 2 ? "B" : "A"}]
+                set unit [expr {$index / 2}]
+                lappend order [expr {$unit % 2 ? "B" : "A"}]
             }
             return [list $order]
         }
         2d {
             for {set index 0} {$index < $fingers} {incr index} {
-                lappend order [expr {(($index + 1) / 2) % 2 ? "B" : "A"}]
+                set unit [expr {$index / 2}]
+                lappend order [expr {(($unit + 1) / 2) % 2 ? "B" : "A"}]
             }
             return [list $order [string map {A B B A} $order]]
         }
@@ -161,7 +165,7 @@ proc pair::row {params index order base} {
     for {set region 0} {$region <= $count} {incr region} {
         set net [net [lindex $regions $region]]
         set x [expr {$first + $region * $pitch}]
-        grid::place_centred via_m1_m2 via_${index}_$region $x [dict get $tracks $net]
+        grid::place_origin via_m1_m2 via_${index}_$region $x [dict get $tracks $net]
         dict lappend columns $net $x
     }
 
@@ -187,13 +191,13 @@ proc pair::taps {device index y length} {
 proc pair::riser {net x y1 y2} {
     set half [expr {[grid::rule m3_width] / 2.0}]
     grid::paint metal3 [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-    grid::place_centred via_m2_m3 riser_${net}_0 $x $y1
-    grid::place_centred via_m2_m3 riser_${net}_1 $x $y2
+    grid::place_origin via_m2_m3 riser_${net}_0 $x $y1
+    grid::place_origin via_m2_m3 riser_${net}_1 $x $y2
 }
 
 # Gate strap up to metal2, with a stub out to x for a riser
 proc pair::gate_stub {net row y from to} {
-    grid::place_centred via_m1_m2 gate_${net}_$row $from $y 90
+    grid::place_origin via_m1_m2 gate_${net}_$row $from $y 90
     set half [expr {[grid::rule via1] / 2.0}]
     grid::paint metal2 [expr {min($from, $to) - $half}] [expr {$y - $half}] [expr {max($from, $to) + $half}] [expr {$y + $half}]
 }

@@ -6,17 +6,8 @@ namespace eval ptap_ring {
 
 proc ptap_ring::check {name options} {
     variable defaults
-    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
-        error "ptap_ring: cell name '$name' must be lower case letters, digits and underscores"
-    }
-    foreach key [dict keys $options] {
-        if {![dict exists $defaults $key]} {
-            error "ptap_ring: unknown parameter '$key'"
-        }
-    }
-    set params [dict merge $defaults $options]
+    set params [grid::parameters ptap_ring $name $defaults $options]
     dict with params {}
-    grid::check_kit $kit
     set step [grid::frame tap_length]
     foreach key {width height} {
         set value [set $key]

@@ -72,19 +72,39 @@ Magic accepts a layer name that it does not know with only a warning. The drawin
 
 Two tilers are built so far. Each runs inside Magic, refuses bad parameters with a message before it writes anything, and prints its progress as it goes.
 
-The `pair` tiler places two matched devices from nfet_01v8_lvt or pfet_01v8_lvt fingers. It draws three patterns:
+The `pair` tiler places two matched devices from nfet_01v8_lvt or pfet_01v8_lvt fingers. It draws three patterns, all built from two-finger units:
 
-| Pattern | Arrangement |
-|---|---|
-| Interdigitated | ABAB, in two-finger units that share a drain |
-| Common centroid | ABBA in one row |
-| Two-row common centroid | Two rows placed so that both devices share one centroid in x and y |
+| Pattern | Arrangement | Fingers a device |
+|---|---|---|
+| abab, interdigitated | Units alternate A B A B (AABBAABB for 4 fingers) | Even |
+| abba, common centroid | Units in A B B A order in one row (AABBBBAA for 4 fingers) | Multiple of 4 |
+| 2d, two-row common centroid | A B B A order in one row and B A A B in the other (AABB over BBAA for 4 fingers) | Multiple of 4 |
 
-Every row has a dummy finger at both ends, and each pair has a row of substrate taps (nfet) or n-well taps (pfet) of its own. A pair is tagged sensitive through the parameter `sensitive`, which is on by default because pairs serve as clock and converter input pairs.
+A unit is two fingers that share a drain, so every row starts and ends on the common source. The dummies at the row ends then load the source and not one of the matched drains.
+
+Every row has a dummy finger at both ends, with its gate, outer side and body on the rail. Tap rows lie above and below every row of fingers, substrate taps on vss for an nfet pair and n-well taps on vdd for a pfet pair. A pair is tagged sensitive through the parameter `sensitive`, which is on by default because pairs serve as clock and converter input pairs.
 
 The `ptap_ring` tiler draws a closed p-tap ring around an inner area of the size you give. The size is rounded up to the 0.5 um tap pitch. A ring is never tagged sensitive.
 
-Each tiler is built at three parameter sets, which are kept in primitives/.
+Each tiler is built at three parameter sets, which are kept in primitives/. A parameter set is one call, for example:
+
+```
+pair::build pair_nfet_abba device nfet pattern abba fingers 4 width 1 length 0.15
+ptap_ring::build ptap_ring_small width 6 height 5
+```
+
+| Tiler | Parameter | Default | Meaning |
+|---|---|---|---|
+| pair | device | nfet | nfet (nfet_01v8_lvt) or pfet (pfet_01v8_lvt) |
+| pair | pattern | abba | abab, abba or 2d |
+| pair | fingers | 4 | Fingers of each device |
+| pair | width, length | 1, 0.15 | W and L of one finger in um; a leaf cell of that size must exist |
+| pair | sensitive | 1 | Tag for the tap ring check |
+| both | kit | sky130A | The only kit the leaf cells are drawn for |
+| both | folder | build | Where mag/ and spice/ are written |
+| ptap_ring | width, height | 5, 5 | Inner size in um, rounded up to the tap pitch |
+
+A pair's ports are da, db, ga, gb, s and the rail (vss for nfet, vdd for pfet), labelled on metal1. A ring has the one port vss.
 
 ## Specification and sign-off
 
