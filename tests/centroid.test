@@ -30,6 +30,7 @@ test centroid-built-1 {every common-centroid pair has coinciding centroids} -bod
     join $failures \n
 } -result {}
 
+# Hand value: one unit of two fingers at the 0.5 um finger pitch is 1.0 um
 test centroid-built-2 {the interdigitated pair is offset by one two-finger unit} -body {
     lassign [centroid::judge build/mag/pair_nfet_abab.mag] status text
     set result [centroid::offset [centroid::fingers build/mag/pair_nfet_abab.mag]]
