@@ -30,10 +30,10 @@ proc leaf::column {kind x bottom top metal_bottom metal_top} {
     set contact [grid::device $kind contact]
     set licon [grid::rule licon]
     set mcon [grid::rule mcon]
-    set inset [expr {$licon / 2.0 - 0.025}]
+    set enclosure [grid::rule diff_licon_end]
 
     # draw li and metal1 first, contacts last
-    set cuts [row_of [expr {$bottom + 0.06}] [expr {$top - 0.06}] $licon [grid::rule licon_space]]
+    set cuts [row_of [expr {$bottom + $enclosure}] [expr {$top - $enclosure}] $licon [grid::rule licon_space]]
     set li_bottom [expr {[lindex $cuts 0] - [grid::rule li_licon_end]}]
     set li_top [expr {[lindex $cuts end] + $licon + [grid::rule li_licon_end]}]
     grid::paint locali $x $li_bottom [expr {$x + $licon}] $li_top
@@ -68,7 +68,7 @@ proc leaf::gate {kind centre length bottom top {metal 1}} {
     set licon [grid::rule licon]
     set half [expr {$length / 2.0}]
     set extension [grid::rule poly_ext]
-    set pad [expr {max($length, $licon + 2 * [grid::rule poly_licon])}]
+    set pad [grid::pad_width $length]
     set contact_bottom [expr {$top + [grid::frame strap_licon]}]
     set contact_top [expr {$contact_bottom + $licon}]
     set end [grid::rule poly_licon_end]
@@ -103,7 +103,8 @@ proc leaf::body {name kind width cell_width} {
 # Gate straps and the source or drain column at the left edge
 proc leaf::signal_side {kind cell_width bottom top} {
     straps $cell_width $bottom $top
-    column $kind [grid::frame contact_x] $bottom $top [expr {$bottom - 0.025}] [expr {$top + 0.025}]
+    set overhang [grid::frame column_overhang]
+    column $kind [grid::frame contact_x] $bottom $top [expr {$bottom - $overhang}] [expr {$top + $overhang}]
 }
 
 # One finger: contact column on the left, gate, diffusion up to the next column

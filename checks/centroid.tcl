@@ -89,7 +89,10 @@ proc centroid::gate_centre {cell} {
 
 # Fingers of a tiled pair: device letter, x and y in um, and whether the cell is flipped
 proc centroid::fingers {path} {
-    set mag [read_mag $path]
+    return [fingers_of [read_mag $path]]
+}
+
+proc centroid::fingers_of {mag} {
     set scale [dict get $mag scale]
     set fingers {}
     foreach use [dict get $mag uses] {
@@ -172,7 +175,7 @@ proc centroid::judge {path} {
         error "centroid: $path has no pattern property"
     }
     set name [file rootname [file tail $path]]
-    return [verdict $name [dict get $mag properties pattern] [fingers $path]]
+    return [verdict $name [dict get $mag properties pattern] [fingers_of $mag]]
 }
 
 # Command line: judge each layout named

@@ -37,6 +37,16 @@ test leaf-unknown-2 {a layer name the kit lacks fails the launcher when painted 
     list $status [regexp {Unrecognized layer} $output]
 } -result {1 1}
 
+test leaf-launcher-missing {the launcher fails on a script that does not exist} -body {
+    lassign [run_magic tests/cases/no_such_script.tcl] status output
+    list $status [regexp {no script} $output]
+} -result {1 1}
+
+test leaf-launcher-garbled {the launcher fails on a setting it cannot read} -body {
+    lassign [run_magic cells/leaf.tcl not-a-setting] status output
+    list $status [regexp {usage} $output]
+} -result {1 1}
+
 # Frame of a leaf cell from its name, in um
 proc frame {name} {
     set height {}

@@ -7,16 +7,15 @@ namespace eval grid {
 
     # rule values, um
     variable rules [dict create \
-        licon 0.17 licon_space 0.17 licon_gate 0.055 licon_poly_diff 0.19 \
-        poly_space 0.21 poly_ext 0.13 diff_ext 0.25 poly_licon 0.05 poly_licon_end 0.08 \
-        li_width 0.17 li_space 0.17 li_licon_end 0.08 \
-        mcon 0.17 mcon_space 0.19 m1_mcon 0.03 m1_mcon_end 0.06 m1_space 0.14 \
-        via1 0.26 via1_end 0.03 via2 0.28 via2_m2_end 0.045 via2_m3 0.025 \
-        m2_space 0.14 m3_width 0.30 m3_space 0.30]
+        licon 0.17 licon_space 0.17 licon_gate 0.055 diff_licon_end 0.06 \
+        poly_space 0.21 poly_ext 0.13 poly_licon 0.05 poly_licon_end 0.08 \
+        li_space 0.17 li_licon_end 0.08 \
+        mcon 0.17 mcon_space 0.19 m1_mcon 0.03 m1_mcon_end 0.06 \
+        via1 0.26 via1_end 0.03 m3_width 0.30]
 
     # cell frame, um
     variable frame [dict create \
-        head 0.6 column 0.23 contact_x 0.03 end_width 0.25 \
+        head 0.6 column 0.23 column_overhang 0.025 contact_x 0.03 end_width 0.25 \
         strap_licon 0.235 tap_length 0.5 tap_height 0.6 \
         dummy_gate_x 0.31 track_line 0.16]
 
@@ -86,9 +85,14 @@ proc grid::finger_name {kind role width length} {
     error "unknown leaf role '$role'"
 }
 
+# Width of the poly pad under a gate contact
+proc grid::pad_width {length} {
+    return [expr {max($length, [rule licon] + 2 * [rule poly_licon])}]
+}
+
 # Finger pitch for a gate length
 proc grid::finger_pitch {length} {
-    set pad [expr {max($length, [rule licon] + 2 * [rule poly_licon])}]
+    set pad [pad_width $length]
     set contacted [expr {$length + [rule licon] + 2 * [rule licon_gate]}]
     set pads [expr {$pad + [rule poly_space]}]
     set padgate [expr {$pad / 2.0 + $length / 2.0 + [rule poly_space]}]
@@ -104,7 +108,7 @@ proc grid::finger_gate {length} {
 }
 
 proc grid::dummy_width {length} {
-    set pad [expr {max($length, [rule licon] + 2 * [rule poly_licon])}]
+    set pad [pad_width $length]
     set gate [expr {[frame dummy_gate_x] + $length / 2.0}]
     set tie [expr {$gate + [rule licon] / 2.0 + [rule li_space]}]
     set diff [expr {[frame dummy_gate_x] + $length + [rule licon_gate] - [frame contact_x]}]

@@ -118,10 +118,6 @@ proc pair::regions {order} {
     error "pair: finger order [join $order {}] puts a drain between two devices"
 }
 
-proc pair::net {region} {
-    return [dict get {da da db db s s} $region]
-}
-
 # Draw one row of fingers with its dummies and drain and source tracks
 proc pair::row {params index order base} {
     dict with params {}
@@ -146,8 +142,8 @@ proc pair::row {params index order base} {
     grid::place [grid::finger_name $device end $width $length] end_$index $x $base N [list $end $height]
     grid::place [grid::finger_name $device dummy $width $length] dummy_${index}_r [expr {$x + $end}] $base h [list $dummy $height]
 
-    # tracks: da at the bottom, s in the middle, db at the top
-    set edge [expr {[grid::rule via1] / 2.0 + 0.005}]
+    # tracks: da at the bottom, s in the middle, db at the top, each via inside its column's metal
+    set edge [expr {[grid::rule via1] / 2.0 + [grid::rule via1_end] - [grid::frame column_overhang]}]
     set tracks [dict create \
         da [grid::snap [expr {$bottom + $edge}]] \
         s [grid::snap [expr {($bottom + $top) / 2.0}]] \
@@ -163,7 +159,7 @@ proc pair::row {params index order base} {
     # one via from each column to its track
     set columns {}
     for {set region 0} {$region <= $count} {incr region} {
-        set net [net [lindex $regions $region]]
+        set net [lindex $regions $region]
         set x [expr {$first + $region * $pitch}]
         grid::place_origin via_m1_m2 via_${index}_$region $x [dict get $tracks $net]
         dict lappend columns $net $x
@@ -227,10 +223,8 @@ proc pair::build {name args} {
         set y [expr {$y + $height}]
     }
     set span [tcl::mathfunc::max {*}$widths]
-    set tap_span $span
     for {set index 0} {$index <= [llength $orders]} {incr index} {
-        set tap_y [expr {$index * ($tap_height + $height)}]
-        set tap_span [taps $device $index $tap_y $span]
+        set tap_span [taps $device $index [expr {$index * ($tap_height + $height)}] $span]
     }
     set total [expr {$y + $tap_height}]
 
@@ -288,20 +282,19 @@ proc pair::build {name args} {
     # schematic, written from the parameters
     set model [grid::device $device model]
     set devices {}
-    foreach row $rows index {0 1} {
-        if {$row eq ""} {
-            continue
-        }
+    set index 0
+    foreach row $rows {
         set order [dict get $row order]
         set regions [dict get $row regions]
         set count [llength $order]
-        lappend devices [dict create name XD${index}L pins [list [net [lindex $regions 0]] $rail $rail $rail] model $model w $width l $length]
+        lappend devices [dict create name XD${index}L pins [list [lindex $regions 0] $rail $rail $rail] model $model w $width l $length]
         for {set finger 0} {$finger < $count} {incr finger} {
             set letter [string tolower [lindex $order $finger]]
             lappend devices [dict create name X[string toupper $letter]${index}_$finger \
                 pins [list d$letter g$letter s $rail] model $model w $width l $length]
         }
-        lappend devices [dict create name XD${index}R pins [list [net [lindex $regions end]] $rail $rail $rail] model $model w $width l $length]
+        lappend devices [dict create name XD${index}R pins [list [lindex $regions end] $rail $rail $rail] model $model w $width l $length]
+        incr index
     }
     spice::write [file join $folder spice $name.spice] $name [list da db ga gb s $rail] $devices "tilers/pair.tcl"
 }
