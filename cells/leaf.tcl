@@ -5,6 +5,8 @@ namespace eval leaf {
     variable families {
         {nfet 1 0.15}
         {nfet 2 0.15}
+        {nfet 1 0.5}
+        {nfet 2 0.5}
         {pfet 1 0.35}
         {pfet 2 0.35}
     }
@@ -181,6 +183,31 @@ proc leaf::corner {} {
     return $name
 }
 
+# Poly resistor segment along y: contact heads at both ends, metal1 pads over them
+proc leaf::resistor {kind} {
+    set name [grid::resistor_name $kind]
+    set width [grid::resistor $kind width]
+    set head [grid::resistor $kind head]
+    set pitch [grid::resistor $kind pitch]
+    set height [grid::resistor_height $kind]
+    set left [expr {($pitch - $width) / 2.0}]
+    set right [expr {$left + $width}]
+    set inset_x [grid::resistor $kind contact_x]
+    set inset_y [grid::resistor $kind contact_y]
+    set pad [grid::resistor $kind pad]
+    grid::start $name
+
+    # body between two contact heads
+    grid::paint ppolyres $left $head $right [expr {$height - $head}]
+    foreach {bottom top} [list 0 $head [expr {$height - $head}] $height] {
+        grid::paint xpolycontact $left $bottom $right $top
+        grid::paint metal1 [expr {$left + $pad}] [expr {$bottom + $pad - 0.01}] [expr {$right - $pad}] [expr {$top - $pad + 0.01}]
+        grid::paint mcon [expr {$left + $inset_x}] [expr {$bottom + $inset_y}] [expr {$right - $inset_x}] [expr {$top - $inset_y}]
+    }
+    tag resistor
+    return $name
+}
+
 # Via stacks, centred on the origin
 proc leaf::vias {} {
     grid::start via_li_m1
@@ -216,6 +243,7 @@ proc leaf::draw_all {folder} {
         }
     }
     lappend names [tap substrate_tap psd psc {}] [tap nwell_tap nsd nsc nwell] [corner]
+    lappend names [resistor 0p69]
     lappend names {*}[vias]
     foreach name $names {
         load $name

@@ -136,8 +136,9 @@ proc centroid::offset {fingers} {
         dx [expr {$xb - $xa}] dy [expr {$yb - $ya}]]
 }
 
-# Judge a set of fingers: a list of pass or fail and a line of text
-proc centroid::verdict {name pattern fingers} {
+# Judge a set of fingers: a list of pass or fail and a line of text; ratio is
+# the count of a fingers to b fingers, 1:1 for a matched pair and M:N for a mirror
+proc centroid::verdict {name pattern fingers {ratio {1 1}}} {
     variable tolerance
     if {$pattern ni {abab abba 2d}} {
         error "centroid: $name has an unknown pattern '$pattern'"
@@ -156,8 +157,12 @@ proc centroid::verdict {name pattern fingers} {
             return [list fail "$name: a finger of $device at ([format %.4f $x], [format %.4f $y]) faces the other device's gate strap"]
         }
     }
-    if {$count_a != $count_b} {
-        return [list fail "$name: unequal finger counts, a $count_a and b $count_b"]
+    lassign $ratio share_a share_b
+    if {$count_a * $share_b != $count_b * $share_a} {
+        if {$share_a == $share_b} {
+            return [list fail "$name: unequal finger counts, a $count_a and b $count_b"]
+        }
+        return [list fail "$name: finger counts a $count_a and b $count_b are not $share_a:$share_b"]
     }
     if {$pattern eq "abab"} {
         return [list pass "$name: interdigitated, $where"]
@@ -175,7 +180,15 @@ proc centroid::judge {path} {
         error "centroid: $path has no pattern property"
     }
     set name [file rootname [file tail $path]]
-    return [verdict $name [dict get $mag properties pattern] [fingers_of $mag]]
+    set ratio {1 1}
+    if {[dict exists $mag properties ratio]} {
+        set ratio [dict get $mag properties ratio]
+        if {[llength $ratio] != 2 || ![string is integer -strict [lindex $ratio 0]] || ![string is integer -strict [lindex $ratio 1]]
+            || [lindex $ratio 0] < 1 || [lindex $ratio 1] < 1} {
+            error "centroid: $path has a garbled ratio property '$ratio'"
+        }
+    }
+    return [verdict $name [dict get $mag properties pattern] [fingers_of $mag] $ratio]
 }
 
 # Command line: judge each layout named

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below carries forward the ten findings of "Design review of the first plan", with the failing case, its severity, the fix that the arutile architecture now holds, and the test or run that covers it. So far only the leaf cells, the pair tiler, the p-tap ring tiler and the centroid test with its planted fault are built. None of these covers a finding, because the findings concern the sizing script, the lo bench, the tap ring check, the block layout and the CI time. Each row therefore names the check that will cover it and says that it is not built yet.
+The table below carries forward the ten findings of "Design review of the first plan", with the failing case, its severity, the fix that the arutile architecture now holds, and the test or run that covers it. So far the leaf cells, the pair, latch pair, mirror, resistor pair and p-tap ring tilers, the centroid test with its planted fault, and the balance and mirror testbenches are built. None of these covers a finding, because the findings concern the sizing script, the lo bench, the tap ring check, the block layout and the CI time. Each row therefore names the check that will cover it and says that it is not built yet.
 
 Findings of the first plan
 --------------------------
@@ -34,7 +34,7 @@ Findings of the first plan
      - Tagging every pair as sensitive, converter pairs and bias mirror included, while only the latches are ringed makes the clean block fail its own tap ring check. The ring fault then cannot count as a catch.
      - Costs a day
      - Tag only cells that carry a matched small signal (latch, clock and converter input pairs). Every tagged instance sits inside a closed ring, a ring may hold several, and the check lists each instance with its ring.
-     - The tap ring check on the clean block and under the ring_segment_deleted fault. Not built yet. The pair tiler already tags its cell through the parameter ``sensitive``, which is on by default because pairs serve as clock and converter input pairs, and a p-tap ring is never tagged.
+     - The tap ring check on the clean block and under the ring_segment_deleted fault. Not built yet. The pair and latch pair tilers already tag their cells through the parameter ``sensitive``, which is on by default because they serve as latch, clock and converter input pairs. The mirror and resistor pair tilers leave it off, because they carry a bias or a load, and a p-tap ring is never tagged.
    * - 5
      - A symmetric latch starts only from round-off, 2.2 to 9.3 ns to 90 % swing at tt, so an early window measures start-up. An ``.ic`` on a missing net is dropped with only a warning, and under a layout fault signoff reaches only labelled nets.
      - Fails rows on the schematic sign-off
@@ -83,8 +83,8 @@ A second review of the plan raised two cases. Both were worked by reading the pl
    * - 1
      - The plan fixes the clock common mode at vdd - 0.28 V from an ideal source. The CML buffer that the plan names as the driver has a common mode of vdd - I x R / 2, which moves with the corner. At ss, 85 C, 1.14 V the track-side clock device has only 1.6 mV of VDS margin, so a real driver can take it out of saturation while every run with the ideal source passes.
      - May fail division in the block with a real driver
-     - Specify a common-mode range taken from the driving buffer over PVT. Hold the sizing rules, and division of the extracted block, at both ends of that range.
-     - Not built yet. Listed in signoff/pending as arutile:sizing:script:common_mode_range and arutile:block:layout:common_mode_range.
+     - Later reviews replaced the ideal source with AC coupling. A MOS capacitor on each input passes the clock to the latches, and a replica sets the clock gates' bias VB in the middle of the latches' own window. The block accepts an external common mode from vdd - 0.55 to vdd - 0.10 V, and own rows hold division, duty and phase error at both ends of it.
+     - Not built yet. Listed in signoff/pending as arutile:sizing:clock_coupling and the six iq_divider rows division_cm_high to phase_cm_low.
    * - 2
      - The via stack from the ring's metal1 vss to the metal3 vss strap is missing. Magic joins every p-tap through one substrate node, so the net still extracts as vss, LVS matches, the simulation sees an ideal short and the ring check passes. A missing vdd connection hides behind the n-well taps in the same way.
      - Costs headroom on silicon. About 0.64 mA returns through the substrate, which is 64 mV at 100 ohm against 1.6 mV of margin.

@@ -37,6 +37,15 @@ test centroid-built-2 {the interdigitated pair is offset by one two-finger unit}
     list $status [format %.3f [dict get $result dx]] [format %.3f [dict get $result dy]]
 } -result {pass 1.000 0.000}
 
+# Hand value: the input unit of the 1:4 mirror is the middle unit of five, so
+# its centroid lies at the 0.85 um dummy plus 4.5 pitches of 0.8 um plus the
+# 0.515 um gate offset of an L 0.5 um finger
+test centroid-built-3 {the input of the 1:4 mirror sits in the middle unit} -body {
+    set result [centroid::offset [centroid::fingers build/mag/mirror_1to4.mag]]
+    lassign [dict get $result a] count x y
+    list $count [format %.3f $x] [format %.3f [dict get $result dx]]
+} -result {2 4.965 0.000}
+
 # Synthetic finger sets
 test centroid-offset-1 {ABBA fingers coincide} -body {
     set result [centroid::offset {{a 0 0 0} {b 1 0 1} {b 2 0 1} {a 3 0 0}}]
@@ -80,6 +89,26 @@ test centroid-verdict-8 {a device with no finger is an error} -body {
     centroid::verdict probe abba {{a 0 0 0}}
 } -returnCodes error -match glob -result {*device b has no finger}
 
+test centroid-ratio-1 {a 1:4 set in the ratio with coinciding centroids passes} -body {
+    lindex [centroid::verdict probe abba {{b 0 0 1} {b 1 0 1} {a 2 0 0} {b 3 0 1} {b 4 0 1}} {1 4}] 0
+} -result pass
+
+test centroid-ratio-2 {one b finger too few for 1:4 fails} -body {
+    centroid::verdict probe abba {{b 0 0 1} {a 2 0 0} {b 3 0 1} {b 4 0 1}} {1 4}
+} -result {fail {probe: finger counts a 1 and b 3 are not 1:4}}
+
+test centroid-ratio-3 {one a finger too many for 1:4 fails} -body {
+    centroid::verdict probe abba {{b 0 0 1} {b 1 0 1} {a 2 0 0} {a 2 0 0} {b 3 0 1} {b 4 0 1}} {1 4}
+} -result {fail {probe: finger counts a 2 and b 4 are not 1:4}}
+
+test centroid-ratio-4 {a 4:1 set is judged in its own order} -body {
+    lindex [centroid::verdict probe abba {{a 0 0 0} {a 1 0 0} {b 2 0 1} {a 3 0 0} {a 4 0 0}} {4 1}] 0
+} -result pass
+
+test centroid-ratio-5 {a 1:4 set off by one finger fails on its centroid} -body {
+    centroid::verdict probe abba {{b 0 0 1} {b 1 0 1} {a 3 0 0} {b 2 0 1} {b 4 0 1}} {1 4}
+} -match glob -result {fail {probe: common-centroid centroids differ*}}
+
 # Layout files written here
 test centroid-mag-1 {a pair with one finger off by one position fails} -body {
     centroid::judge tests/cases/pair_abba_off_by_one.mag
@@ -100,5 +129,9 @@ test centroid-mag-4 {a file that is not a Magic layout is an error} -body {
 test centroid-mag-5 {a pair without a pattern property is an error} -body {
     centroid::judge tests/cases/pair_no_pattern.mag
 } -returnCodes error -match glob -result {*no pattern property}
+
+test centroid-mag-6 {a garbled ratio property is an error} -body {
+    centroid::judge tests/cases/mirror_garbled_ratio.mag
+} -returnCodes error -match glob -result {*garbled ratio property*}
 
 cleanupTests

@@ -31,11 +31,11 @@ proc primitive_parameters {} {
     foreach path [lsort [glob primitives/*.tcl]] {
         set child [interp create -safe]
         $child eval {
-            namespace eval pair {}
-            namespace eval ptap_ring {}
             set ::calls {}
-            proc pair::build {name args} { lappend ::calls [list pair $name $args] }
-            proc ptap_ring::build {name args} { lappend ::calls [list ptap_ring $name $args] }
+            foreach tiler {pair latch_pair mirror resistor_pair ptap_ring} {
+                namespace eval $tiler {}
+                proc ${tiler}::build {name args} "lappend ::calls \[list $tiler \$name \$args\]"
+            }
         }
         $child eval [read_text $path]
         foreach call [$child eval {set ::calls}] {

@@ -62,6 +62,9 @@ proc frame {name} {
     if {[regexp {^(nfet|pfet)_end_w([0-9p]+)$} $name -> kind width]} {
         return [list [grid::frame end_width] [grid::cell_height [string map {p .} $width]]]
     }
+    if {[regexp {^resistor_w([0-9p]+)_l[0-9p]+$} $name -> kind]} {
+        return [list [grid::resistor $kind pitch] [grid::resistor_height $kind]]
+    }
     switch -- $name {
         substrate_tap - nwell_tap { return [list [grid::frame tap_length] [grid::frame tap_height]] }
         ptap_corner { return [list [grid::frame tap_height] [grid::frame tap_height]] }

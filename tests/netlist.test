@@ -3,9 +3,12 @@
 source [file join [file dirname [info script]] helpers.tcl]
 source tilers/grid.tcl
 source tilers/pair.tcl
+source tilers/latch_pair.tcl
+source tilers/mirror.tcl
+source tilers/resistor_pair.tcl
 source tilers/ptap_ring.tcl
 
-# Read one subcircuit: ports and devices with their pins, model, W and L
+# Read one subcircuit: ports and devices with their pins, model, and W and L or l
 proc read_subckt {path} {
     if {![file isfile $path]} {
         error "no netlist $path"
@@ -24,15 +27,50 @@ proc read_subckt {path} {
             set ended 1
             continue
         }
-        if {![regexp {^X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) W=([0-9.]+) L=([0-9.]+)$} $line -> name d g s b model w l]} {
+        if {[regexp {^X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) W=([0-9.]+) L=([0-9.]+)$} $line -> name d g s b model w l]} {
+            lappend devices [dict create name $name pins [list $d $g $s $b] gate $g model $model w $w l $l]
+        } elseif {[regexp {^X(\S+) (\S+) (\S+) (\S+) (\S+) l=([0-9.]+)$} $line -> name r0 r1 b model l]} {
+            lappend devices [dict create name $name pins [list $r0 $r1 $b] model $model l $l]
+        } else {
             error "unread line in $path: $line"
         }
-        lappend devices [dict create name $name pins [list $d $g $s $b] gate $g model $model w $w l $l]
     }
     if {!$ended} {
         error "$path has no .ends"
     }
     return [list $ports $devices]
+}
+
+# Resistors met on the way from one net to another, or -1 without a path
+proc chain_length {devices from to} {
+    set net $from
+    set used {}
+    set steps 0
+    while {$net ne $to} {
+        set next {}
+        foreach device $devices {
+            set name [dict get $device name]
+            lassign [dict get $device pins] r0 r1
+            if {$name in $used || $r0 eq $r1} {
+                continue
+            }
+            if {$r0 eq $net} {
+                set next $r1
+            } elseif {$r1 eq $net} {
+                set next $r0
+            } else {
+                continue
+            }
+            lappend used $name
+            break
+        }
+        if {$next eq ""} {
+            return -1
+        }
+        set net $next
+        incr steps
+    }
+    return $steps
 }
 
 # Count and total width of the devices on each gate net
@@ -49,41 +87,118 @@ proc tally {devices} {
 
 set primitives [primitive_parameters]
 
-test netlist-0 {six primitives are listed} -body {
+test netlist-0 {every primitive file is listed} -body {
     dict size $primitives
-} -result 6
+} -result [llength [glob primitives/*.tcl]]
 
 dict for {name entry} $primitives {
+    set tiler [dict get $entry tiler]
     set params [dict get $entry params]
-    if {[dict get $entry tiler] eq "pair"} {
-        set params [dict merge $pair::defaults $params]
-        set device [dict get $params device]
-        set fingers [dict get $params fingers]
-        set width [dict get $params width]
-        set length [dict get $params length]
-        set rail [grid::device $device rail]
-        set rows [expr {[dict get $params pattern] eq "2d" ? 2 : 1}]
-        set total [format %.3f [expr {$fingers * $width}]]
-        set expected [dict create ga [list $fingers $total] gb [list $fingers $total] \
-            $rail [list [expr {2 * $rows}] [format %.3f [expr {2 * $rows * $width}]]]]
+    switch -- $tiler {
+        pair {
+            set params [dict merge $pair::defaults $params]
+            set device [dict get $params device]
+            set fingers [dict get $params fingers]
+            set width [dict get $params width]
+            set length [dict get $params length]
+            set rail [grid::device $device rail]
+            set rows [expr {[dict get $params pattern] eq "2d" ? 2 : 1}]
+            set total [format %.3f [expr {$fingers * $width}]]
+            set expected [dict create ga [list $fingers $total] gb [list $fingers $total] \
+                $rail [list [expr {2 * $rows}] [format %.3f [expr {2 * $rows * $width}]]]]
 
-        test netlist-$name-sets "$name: count and width of each set agree with the parameters" -body {
-            lassign [read_subckt build/spice/$name.spice] ports devices
-            set found [tally $devices]
-            puts "  $name: [dict map {net value} $found { join $value { devices, W } }]"
-            list $ports [lsort -stride 2 -index 0 $found]
-        } -result [list "da db ga gb s $rail" [lsort -stride 2 -index 0 $expected]]
+            test netlist-$name-sets "$name: count and width of each set agree with the parameters" -body {
+                lassign [read_subckt build/spice/$name.spice] ports devices
+                set found [tally $devices]
+                puts "  $name: [dict map {net value} $found { join $value { devices, W } }]"
+                list $ports [lsort -stride 2 -index 0 $found]
+            } -result [list "da db ga gb s $rail" [lsort -stride 2 -index 0 $expected]]
 
-        test netlist-$name-kind "$name: every device is the $device model at L $length" -body {
-            lassign [read_subckt build/spice/$name.spice] ports devices
-            lsort -unique [lmap device $devices { list [dict get $device model] [dict get $device l] }]
-        } -result [list [list [grid::device $device model] $length]]
-    } else {
-        test netlist-$name-ring "$name: a ring holds no device and one port" -body {
-            read_subckt build/spice/$name.spice
-        } -result {vss {}}
+            test netlist-$name-kind "$name: every device is the $device model at L $length" -body {
+                lassign [read_subckt build/spice/$name.spice] ports devices
+                lsort -unique [lmap device $devices { list [dict get $device model] [dict get $device l] }]
+            } -result [list [list [grid::device $device model] $length]]
+        }
+        latch_pair {
+            set params [dict merge $latch_pair::defaults $params]
+            set fingers [dict get $params fingers]
+            set width [dict get $params width]
+            set total [format %.3f [expr {$fingers * $width}]]
+            set expected [dict create q [list $fingers $total] qb [list $fingers $total] vss [list 2 [format %.3f [expr {2 * $width}]]]]
+
+            test netlist-$name-sets "$name: each gate drives as many fingers as the parameters give" -body {
+                lassign [read_subckt build/spice/$name.spice] ports devices
+                set found [tally $devices]
+                puts "  $name: [dict map {net value} $found { join $value { devices, W } }]"
+                list $ports [lsort -stride 2 -index 0 $found]
+            } -result [list "q qb s vss" [lsort -stride 2 -index 0 $expected]]
+
+            test netlist-$name-crossed "$name: every finger on one output has its gate on the other" -body {
+                lassign [read_subckt build/spice/$name.spice] ports devices
+                set wrong {}
+                foreach device $devices {
+                    lassign [dict get $device pins] d g s b
+                    if {$g eq "vss"} {
+                        continue
+                    }
+                    set other [expr {$g eq "q" ? "qb" : "q"}]
+                    if {[lsort [list $d $s]] ne [lsort [list $other s]]} {
+                        lappend wrong [dict get $device name]
+                    }
+                }
+                set wrong
+            } -result {}
+        }
+        mirror {
+            set params [dict merge $mirror::defaults $params]
+            lassign [split [dict get $params ratio] :] input output
+            set width [dict get $params width]
+            set rail [grid::device [dict get $params device] rail]
+
+            test netlist-$name-ratio "$name: input and output fingers stand in the ratio $input:$output" -body {
+                lassign [read_subckt build/spice/$name.spice] ports devices
+                set in 0
+                set out 0
+                foreach device $devices {
+                    lassign [dict get $device pins] d g s b
+                    if {$g ne "in"} {
+                        continue
+                    }
+                    if {"out" in [list $d $s]} {
+                        incr out
+                    } elseif {"in" in [list $d $s]} {
+                        incr in
+                    }
+                }
+                puts "  $name: $in input and $out output fingers of W $width"
+                list $ports $in $out
+            } -result [list "in out $rail" [expr {2 * $input}] [expr {2 * $output}]]
+        }
+        resistor_pair {
+            set params [dict merge $resistor_pair::defaults $params]
+            set segments [dict get $params segments]
+
+            test netlist-$name-chains "$name: each resistor is a chain of $segments segments" -body {
+                lassign [read_subckt build/spice/$name.spice] ports devices
+                list $ports [chain_length $devices a1 a2] [chain_length $devices b1 b2] \
+                    [llength [lsearch -all -index 1 [lmap device $devices { list x [join [dict get $device pins]] }] "vss vss vss"]]
+            } -result [list "a1 a2 b1 b2 vss" $segments $segments 2]
+        }
+        ptap_ring {
+            test netlist-$name-ring "$name: a ring holds no device and one port" -body {
+                read_subckt build/spice/$name.spice
+            } -result {vss {}}
+        }
     }
 }
+
+test netlist-chain-1 {a chain with a broken link has no length} -body {
+    chain_length [list [dict create name R1 pins {a1 x vss}] [dict create name R2 pins {y a2 vss}]] a1 a2
+} -result -1
+
+test netlist-chain-2 {a chain is counted whichever end a resistor is written from} -body {
+    chain_length [list [dict create name R1 pins {x a1 vss}] [dict create name R2 pins {x a2 vss}]] a1 a2
+} -result 2
 
 test netlist-garbled {an unread netlist line is an error} -body {
     read_subckt tests/cases/garbled.spice

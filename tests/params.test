@@ -21,7 +21,7 @@ proc refusal {name} {
 
 test params-0 {the cases ran in Magic} -body {
     list $status [dict size $refusals]
-} -result {0 15}
+} -result {0 34}
 
 foreach {name pattern} {
     zero_fingers {pair: fingers must be a whole number of at least 1 a device, not '0'}
@@ -39,6 +39,25 @@ foreach {name pattern} {
     ring_width {ptap_ring: inner width must be at least one tap, 0.5 um, not '0.45'}
     ring_height {ptap_ring: inner height must be at least one tap, 0.5 um, not '0'}
     ring_kit {kit 'nokit' is not drawn here*}
+    latch_zero {latch_pair: fingers must be a whole number of at least 1 a device, not '0'}
+    latch_odd {latch_pair: ABAB places two-finger units that share a drain, so it needs an even finger count a device, not 3}
+    latch_abba_six {latch_pair: ABBA places two-finger units * not 6}
+    latch_two_row {latch_pair: unknown pattern '2d'; the patterns are abab, abba}
+    latch_pfet {latch_pair: unknown parameter 'device'}
+    latch_length {latch_pair: length 0.149 um is under the nfet minimum of 0.15 um}
+    latch_leaf {latch_pair: no leaf cell nfet_finger_w3_l0p15*}
+    latch_kit {kit 'nokit' is not drawn here*}
+    mirror_zero {mirror: ratio must be two whole numbers of two-finger units of at least 1, as 1:4, not '0:4'}
+    mirror_garbled {mirror: ratio must be * not '1-4'}
+    mirror_half {mirror: ratio must be * not '1:'}
+    mirror_device {mirror: unknown device 'nmos'*}
+    mirror_length {mirror: length 0.149 um is under the nfet minimum of 0.15 um}
+    mirror_leaf {mirror: no leaf cell pfet_finger_w2_l0p5*}
+    mirror_kit {kit 'nokit' is not drawn here*}
+    resistor_zero {resistor_pair: segments must be a whole number of at least 1 a side, not '0'}
+    resistor_fraction {resistor_pair: segments must be a whole number of at least 1 a side, not '1.5'}
+    resistor_kind {resistor_pair: unknown resistor '1p41'*}
+    resistor_kit {kit 'nokit' is not drawn here*}
 } {
     test params-$name "refused: $name" -body {
         refusal $name

@@ -26,6 +26,11 @@ namespace eval grid {
         pfet [dict create model sky130_fd_pr__pfet_01v8_lvt diff pdiff gate pfetlvt contact pdc \
                   lmin 0.35 wmin 0.42 rail vdd well nwell tap nwell_tap]]
 
+    # poly resistor segments: body drawn 0.16 um under the model length that Magic extracts
+    variable resistors [dict create \
+        0p69 [dict create model sky130_fd_pr__res_high_po_0p69 width 0.69 body 5.04 length 5.2 \
+                  head 2.18 pitch 1.2 contact_x 0.08 contact_y 0.09 pad 0.04]]
+
     # the only kit these cells are drawn for
     variable kit sky130A
 }
@@ -49,6 +54,27 @@ proc grid::device {kind {key ""}} {
         return [dict get $devices $kind]
     }
     return [dict get $devices $kind $key]
+}
+
+proc grid::resistor {kind {key ""}} {
+    variable resistors
+    if {![dict exists $resistors $kind]} {
+        error "unknown resistor '$kind'; known resistors are [join [dict keys $resistors] {, }]"
+    }
+    if {$key eq ""} {
+        return [dict get $resistors $kind]
+    }
+    return [dict get $resistors $kind $key]
+}
+
+proc grid::resistor_name {kind} {
+    set length [resistor $kind length]
+    return "resistor_w${kind}_l[size_name $length]"
+}
+
+# Frame of a resistor segment: pitch across, body and both heads along
+proc grid::resistor_height {kind} {
+    return [snap [expr {[resistor $kind body] + 2 * [resistor $kind head]}]]
 }
 
 # Snap to the manufacturing grid

@@ -166,7 +166,7 @@ proc pair::row {params index order base} {
     }
 
     set strap [expr {[grid::frame strap_licon] + [grid::rule licon] / 2.0}]
-    return [dict create order $order regions $regions tracks $tracks columns $columns \
+    return [dict create index $index order $order regions $regions tracks $tracks columns $columns \
         top_strap [expr {$top + $strap}] bottom_strap [expr {$bottom - $strap}] \
         first $first last $last width [expr {2 * $dummy + $count * $pitch + $end}] \
         strap_left $dummy strap_right [expr {$dummy + $count * $pitch + $end}]]
@@ -198,16 +198,11 @@ proc pair::gate_stub {net row y from to} {
     grid::paint metal2 [expr {min($from, $to) - $half}] [expr {$y - $half}] [expr {max($from, $to) + $half}] [expr {$y + $half}]
 }
 
-proc pair::build {name args} {
-    set params [check $name $args]
+# Draw the rows, their tap rows, the joins of a second row and the well
+proc pair::layout {params orders} {
     dict with params {}
-    set orders [rows $pattern $fingers]
     set height [grid::cell_height $width]
     set tap_height [grid::frame tap_height]
-    set rail [grid::device $device rail]
-    puts "arutile: pair $name: $device W $width L $length, $pattern, $fingers fingers a device"
-
-    grid::start $name
 
     # rows between tap rows
     set y 0
@@ -253,6 +248,63 @@ proc pair::build {name args} {
     if {[grid::device $device well] ne ""} {
         grid::paint nwell -0.2 0 [expr {max($span, $tap_span) + 0.2}] $total
     }
+    return [dict create rows $rows span [expr {max($span, $tap_span)}] height $total]
+}
+
+# Join a gate strap to the drain track beside it: the top strap to db, the bottom strap to da
+proc pair::link {row side x} {
+    set half [expr {[grid::rule via1] / 2.0}]
+    if {$side eq "top"} {
+        set strap [dict get $row top_strap]
+        set track [dict get $row tracks db]
+    } else {
+        set strap [dict get $row bottom_strap]
+        set track [dict get $row tracks da]
+    }
+    grid::place_origin via_m1_m2 link_${side}_[dict get $row index] $x $strap 90
+    grid::paint metal2 [expr {$x - $half}] [expr {min($strap, $track)}] [expr {$x + $half}] [expr {max($strap, $track)}]
+}
+
+# Middle of a row's gate straps, where the symmetric links are placed
+proc pair::middle {row} {
+    return [grid::snap [expr {([dict get $row strap_left] + [dict get $row strap_right]) / 2.0}]]
+}
+
+# Devices of the schematic; map gives the net of da, db, ga, gb and s
+proc pair::devices {rows params map} {
+    dict with params {}
+    set model [grid::device $device model]
+    set rail [grid::device $device rail]
+    dict set map $rail $rail
+    set devices {}
+    set index 0
+    foreach row $rows {
+        set order [dict get $row order]
+        set regions [dict get $row regions]
+        set count [llength $order]
+        lappend devices [dict create name XD${index}L pins [list [dict get $map [lindex $regions 0]] $rail $rail $rail] model $model w $width l $length]
+        for {set finger 0} {$finger < $count} {incr finger} {
+            set letter [string tolower [lindex $order $finger]]
+            set pins [lmap net [list d$letter g$letter s $rail] { dict get $map $net }]
+            lappend devices [dict create name X[string toupper $letter]${index}_$finger pins $pins model $model w $width l $length]
+        }
+        lappend devices [dict create name XD${index}R pins [list [dict get $map [lindex $regions end]] $rail $rail $rail] model $model w $width l $length]
+        incr index
+    }
+    return $devices
+}
+
+proc pair::build {name args} {
+    set params [check $name $args]
+    dict with params {}
+    set orders [rows $pattern $fingers]
+    set tap_height [grid::frame tap_height]
+    set rail [grid::device $device rail]
+    puts "arutile: pair $name: $device W $width L $length, $pattern, $fingers fingers a device"
+
+    grid::start $name
+    set drawn [layout $params $orders]
+    set rows [dict get $drawn rows]
 
     # ports on metal1 of the lowest row
     set row [lindex $rows 0]
@@ -280,21 +332,7 @@ proc pair::build {name args} {
     grid::finish $name [file join $folder mag]
 
     # schematic, written from the parameters
-    set model [grid::device $device model]
-    set devices {}
-    set index 0
-    foreach row $rows {
-        set order [dict get $row order]
-        set regions [dict get $row regions]
-        set count [llength $order]
-        lappend devices [dict create name XD${index}L pins [list [lindex $regions 0] $rail $rail $rail] model $model w $width l $length]
-        for {set finger 0} {$finger < $count} {incr finger} {
-            set letter [string tolower [lindex $order $finger]]
-            lappend devices [dict create name X[string toupper $letter]${index}_$finger \
-                pins [list d$letter g$letter s $rail] model $model w $width l $length]
-        }
-        lappend devices [dict create name XD${index}R pins [list [lindex $regions end] $rail $rail $rail] model $model w $width l $length]
-        incr index
-    }
-    spice::write [file join $folder spice $name.spice] $name [list da db ga gb s $rail] $devices "tilers/pair.tcl"
+    set map [dict create da da db db ga ga gb gb s s]
+    spice::write [file join $folder spice $name.spice] $name [list da db ga gb s $rail] \
+        [devices $rows $params $map] "tilers/pair.tcl"
 }

@@ -2,13 +2,17 @@
 
 namespace eval spice {}
 
-# Write one subcircuit; each device is a dict of name, pins, model, w and l
+# Write one subcircuit; each device is a dict of name, pins, model, and w and l or l alone
 proc spice::write {path name ports devices source} {
     file mkdir [file dirname $path]
     set lines [list "* $name: written by $source" ".subckt $name [join $ports]"]
     foreach device $devices {
         set line "[dict get $device name] [join [dict get $device pins]] [dict get $device model]"
-        append line " W=[dict get $device w] L=[dict get $device l]"
+        if {[dict exists $device w]} {
+            append line " W=[dict get $device w] L=[dict get $device l]"
+        } else {
+            append line " l=[dict get $device l]"
+        }
         lappend lines $line
     }
     lappend lines ".ends $name" ""

@@ -17,6 +17,25 @@ set cases [list \
     ring_width {ptap_ring::build bad_ring width 0.45 height 5} \
     ring_height {ptap_ring::build bad_ring height 0 width 5} \
     ring_kit {ptap_ring::build bad_ring kit nokit} \
+    latch_zero {latch_pair::build bad_latch fingers 0} \
+    latch_odd {latch_pair::build bad_latch pattern abab fingers 3} \
+    latch_abba_six {latch_pair::build bad_latch pattern abba fingers 6} \
+    latch_two_row {latch_pair::build bad_latch pattern 2d fingers 4} \
+    latch_pfet {latch_pair::build bad_latch device pfet fingers 4} \
+    latch_length {latch_pair::build bad_latch fingers 4 length 0.149} \
+    latch_leaf {latch_pair::build bad_latch fingers 4 width 3} \
+    latch_kit {latch_pair::build bad_latch kit nokit} \
+    mirror_zero {mirror::build bad_mirror ratio 0:4} \
+    mirror_garbled {mirror::build bad_mirror ratio 1-4} \
+    mirror_half {mirror::build bad_mirror ratio 1:} \
+    mirror_device {mirror::build bad_mirror device nmos} \
+    mirror_length {mirror::build bad_mirror length 0.149} \
+    mirror_leaf {mirror::build bad_mirror device pfet length 0.5} \
+    mirror_kit {mirror::build bad_mirror kit nokit} \
+    resistor_zero {resistor_pair::build bad_resistor segments 0} \
+    resistor_fraction {resistor_pair::build bad_resistor segments 1.5} \
+    resistor_kind {resistor_pair::build bad_resistor resistor 1p41} \
+    resistor_kit {resistor_pair::build bad_resistor kit nokit} \
 ]
 
 # Try each call, writing into the scratch folder

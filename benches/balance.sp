@@ -1,0 +1,78 @@
+* Capacitance balance of the matched pairs
+*
+* Each pair is placed twice, once to drive each matched net with AC while
+* every other port sits at its bias.
+
+* Drains and gates sit at vdd / 2 and sources on the rail, so every device is
+* in saturation. With drain and source at one voltage the models give an
+* exactly symmetric finger a different capacitance from a nearly symmetric one,
+* and a balanced pair reads as mismatched.
+
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd / 2}
+
+* nfet and pfet pairs: da against db
+xpair_nfet_abba_a na_pair_nfet_abba mid mid mid 0 0 pair_nfet_abba
+xpair_nfet_abba_b mid nb_pair_nfet_abba mid mid 0 0 pair_nfet_abba
+va_pair_nfet_abba na_pair_nfet_abba 0 dc {vdd / 2} ac 1
+vb_pair_nfet_abba nb_pair_nfet_abba 0 dc {vdd / 2} ac 1
+
+xpair_nfet_abab_a na_pair_nfet_abab mid mid mid 0 0 pair_nfet_abab
+xpair_nfet_abab_b mid nb_pair_nfet_abab mid mid 0 0 pair_nfet_abab
+va_pair_nfet_abab na_pair_nfet_abab 0 dc {vdd / 2} ac 1
+vb_pair_nfet_abab nb_pair_nfet_abab 0 dc {vdd / 2} ac 1
+
+xpair_pfet_2d_a na_pair_pfet_2d mid mid mid vdd vdd pair_pfet_2d
+xpair_pfet_2d_b mid nb_pair_pfet_2d mid mid vdd vdd pair_pfet_2d
+va_pair_pfet_2d na_pair_pfet_2d 0 dc {vdd / 2} ac 1
+vb_pair_pfet_2d nb_pair_pfet_2d 0 dc {vdd / 2} ac 1
+
+* latch pairs: q against qb
+xlatch_pair_2_a na_latch_pair_2 mid 0 0 latch_pair_2
+xlatch_pair_2_b mid nb_latch_pair_2 0 0 latch_pair_2
+va_latch_pair_2 na_latch_pair_2 0 dc {vdd / 2} ac 1
+vb_latch_pair_2 nb_latch_pair_2 0 dc {vdd / 2} ac 1
+
+xlatch_pair_4_a na_latch_pair_4 mid 0 0 latch_pair_4
+xlatch_pair_4_b mid nb_latch_pair_4 0 0 latch_pair_4
+va_latch_pair_4 na_latch_pair_4 0 dc {vdd / 2} ac 1
+vb_latch_pair_4 nb_latch_pair_4 0 dc {vdd / 2} ac 1
+
+xlatch_pair_8_a na_latch_pair_8 mid 0 0 latch_pair_8
+xlatch_pair_8_b mid nb_latch_pair_8 0 0 latch_pair_8
+va_latch_pair_8 na_latch_pair_8 0 dc {vdd / 2} ac 1
+vb_latch_pair_8 nb_latch_pair_8 0 dc {vdd / 2} ac 1
+
+* resistor pairs: resistor a against resistor b, each driven at one end with
+* the other end open so that the whole resistor counts at 10 MHz
+xresistor_pair_2_a na_resistor_pair_2 open_a2_resistor_pair_2 mid open_b2_resistor_pair_2 0 resistor_pair_2
+xresistor_pair_2_b mid open_a1_resistor_pair_2 nb_resistor_pair_2 open_b1_resistor_pair_2 0 resistor_pair_2
+va_resistor_pair_2 na_resistor_pair_2 0 dc {vdd / 2} ac 1
+vb_resistor_pair_2 nb_resistor_pair_2 0 dc {vdd / 2} ac 1
+
+xresistor_pair_4_a na_resistor_pair_4 open_a2_resistor_pair_4 mid open_b2_resistor_pair_4 0 resistor_pair_4
+xresistor_pair_4_b mid open_a1_resistor_pair_4 nb_resistor_pair_4 open_b1_resistor_pair_4 0 resistor_pair_4
+va_resistor_pair_4 na_resistor_pair_4 0 dc {vdd / 2} ac 1
+vb_resistor_pair_4 nb_resistor_pair_4 0 dc {vdd / 2} ac 1
+
+xresistor_pair_8_a na_resistor_pair_8 open_a2_resistor_pair_8 mid open_b2_resistor_pair_8 0 resistor_pair_8
+xresistor_pair_8_b mid open_a1_resistor_pair_8 nb_resistor_pair_8 open_b1_resistor_pair_8 0 resistor_pair_8
+va_resistor_pair_8 na_resistor_pair_8 0 dc {vdd / 2} ac 1
+vb_resistor_pair_8 nb_resistor_pair_8 0 dc {vdd / 2} ac 1
+
+.control
+ac lin 1 10meg 10meg
+
+* capacitance from the imaginary part of each source current
+let omega = 2 * pi * 10e6
+foreach cell pair_nfet_abba pair_nfet_abab pair_pfet_2d latch_pair_2 latch_pair_4 latch_pair_8 resistor_pair_2 resistor_pair_4 resistor_pair_8
+  let ca = -imag(i(va_$cell)) / omega * 1e15
+  let cb = -imag(i(vb_$cell)) / omega * 1e15
+  let mismatch = abs(ca - cb) / ((ca + cb) / 2) * 100
+  echo "$cell: c_a $&ca fF, c_b $&cb fF"
+  echo "c_a_ff = $&ca"
+  echo "c_b_ff = $&cb"
+  echo "mismatch_pct = $&mismatch"
+end
+.endc
+.end

@@ -1,0 +1,45 @@
+* Stand-in cells for the balance bench: ideal capacitors of known value
+.param ca_abba = 2.0f cb_abba = 2.0405f
+.param ca_abab = 3.0f cb_abab = 3.03f
+.subckt pair_nfet_abba da db ga gb s vss
+cda da 0 {ca_abba}
+cdb db 0 {cb_abba}
+.ends
+.subckt pair_nfet_abab da db ga gb s vss
+cda da 0 {ca_abab}
+cdb db 0 {cb_abab}
+.ends
+.subckt pair_pfet_2d da db ga gb s vdd
+cda da 0 3.03f
+cdb db 0 3.0f
+.ends
+.subckt latch_pair_2 q qb s vss
+cq q 0 5f
+cqb qb 0 5f
+.ends
+.subckt latch_pair_4 q qb s vss
+cq q 0 5f
+cqb qb 0 5f
+.ends
+.subckt latch_pair_8 q qb s vss
+cq q 0 5f
+cqb qb 0 5f
+.ends
+.subckt resistor_pair_2 a1 a2 b1 b2 vss
+ra a1 a2 6k
+ca a2 0 4f
+rb b1 b2 6k
+cb b2 0 4.1f
+.ends
+.subckt resistor_pair_4 a1 a2 b1 b2 vss
+ra a1 a2 12k
+ca a2 0 4f
+rb b1 b2 12k
+cb b2 0 4f
+.ends
+.subckt resistor_pair_8 a1 a2 b1 b2 vss
+ra a1 a2 24k
+ca a2 0 4f
+rb b1 b2 24k
+cb b2 0 4f
+.ends

@@ -1,0 +1,61 @@
+# Cross-coupled latch pair tiler
+
+namespace eval latch_pair {
+    variable defaults [dict create \
+        pattern abba fingers 4 width 1 length 0.15 \
+        sensitive 1 kit sky130A folder build]
+    variable patterns {abab abba}
+}
+
+# Check parameters before anything is drawn
+proc latch_pair::check {name options} {
+    variable defaults
+    variable patterns
+    set params [grid::parameters latch_pair $name $defaults $options]
+    if {[dict get $params pattern] ni $patterns} {
+        error "latch_pair: unknown pattern '[dict get $params pattern]'; the patterns are [join $patterns {, }]"
+    }
+    dict set params device nfet
+
+    # the pair rules hold for the fingers, widths and leaves
+    set pair_options [dict remove $params device]
+    if {[catch {pair::check $name [dict merge $pair_options [dict create device nfet]]} message]} {
+        error [regsub {^pair:} $message {latch_pair:}]
+    }
+    return $params
+}
+
+proc latch_pair::build {name args} {
+    set params [check $name $args]
+    dict with params {}
+    set tap_height [grid::frame tap_height]
+    puts "arutile: latch_pair $name: nfet W $width L $length, $pattern, $fingers fingers a side"
+
+    grid::start $name
+    set drawn [pair::layout $params [pair::rows $pattern $fingers]]
+    set row [lindex [dict get $drawn rows] 0]
+
+    # cross the drains to the opposite gates at the same x, top and bottom
+    set x [pair::middle $row]
+    pair::link $row top $x
+    pair::link $row bottom $x
+
+    # ports on metal1 of the row
+    set middle [expr {([dict get $row tracks da] + [dict get $row tracks s]) / 2.0}]
+    grid::port q 1 [lindex [dict get $row columns da] 0] $middle
+    grid::port qb 2 [lindex [dict get $row columns db] 0] $middle
+    grid::port s 3 [lindex [dict get $row columns s] 0] $middle
+    grid::port vss 4 0.25 [expr {$tap_height / 2.0}]
+
+    property generator tilers/latch_pair.tcl
+    property device nfet
+    property pattern $pattern
+    property fingers $fingers
+    property sensitive $sensitive
+    grid::finish $name [file join $folder mag]
+
+    # schematic: each drain drives the other device's gate
+    set map [dict create da q db qb ga qb gb q s s]
+    spice::write [file join $folder spice $name.spice] $name {q qb s vss} \
+        [pair::devices [dict get $drawn rows] $params $map] "tilers/latch_pair.tcl"
+}

@@ -47,10 +47,11 @@ A test case that fails and is kept as a known weakness is listed in tests/misses
 | primitives/ | The three parameter sets of each tiler |
 | checks/ | Layout checks written for the project |
 | tests/ | Tests, with cases/ for inputs written here, fixtures/ for files taken from elsewhere, faults/ for planted bugs, and the misses list |
+| benches/ | ngspice testbenches |
 | signoff/ | Sign-off configurations, the specification and the pending list |
 | doc/ | The design review table |
 
-Four more folders will be added as the divider is built. sizing/ will hold the sizing script driven by ngspice sweeps at every corner, block/ the divider's schematic and tiling script, benches/ its ngspice testbenches, and views/ the xschem symbol, LEF and behavioural Verilog.
+Three more folders will be added as the divider is built. sizing/ will hold the sizing script driven by ngspice sweeps at every corner, block/ the divider's schematic and tiling script, and views/ the xschem symbol, LEF and behavioural Verilog.
 
 ## Leaf cells
 
@@ -59,18 +60,22 @@ Every leaf cell is drawn by cells/leaf.tcl with Magic paint commands and no kit 
 | Cell | Contents |
 |---|---|
 | nfet_finger_w1_l0p15, nfet_finger_w2_l0p15 | One nfet_01v8_lvt gate, W 1 or 2 um, L 0.15 um, with its contact column |
+| nfet_finger_w1_l0p5, nfet_finger_w2_l0p5 | The same at L 0.5 um, for mirrors and tails |
 | pfet_finger_w1_l0p35, pfet_finger_w2_l0p35 | One pfet_01v8_lvt gate, L 0.35 um, in n-well |
 | nfet_dummy_*, pfet_dummy_* | Dummy gate at a row end, tied in li to an outer column on the rail |
 | nfet_end_*, pfet_end_* | The last contact column of a row |
 | substrate_tap, nwell_tap | A p-tap or n-tap stripe with metal1 over the whole cell |
 | ptap_corner | The corner piece of a p-tap ring |
+| resistor_w0p69_l5p2 | One res_high_po_0p69 segment along y, with a contact head and a metal1 pad at each end |
 | via_li_m1, via_m1_m2, via_m2_m3 | Via stacks, centred on their origin |
+
+The resistor body is drawn 5.04 um long, because Magic extracts the model length of a res_high_po as the drawn body plus 0.16 um. Each segment is therefore sky130_fd_pr__res_high_po_0p69 with l=5.2, 2.97 kOhm in an ngspice operating point at tt, 27 C. Its heads are 2.18 um long, just over the 2.16 um that a poly resistor contact needs, so the frame of 1.2 x 9.4 um lies on the placement grid.
 
 Magic accepts a layer name that it does not know with only a warning. The drawing helper therefore refuses such a name, and the batch launcher (tilers/magic.tcl) fails any run whose log reports one.
 
 ## Primitives
 
-Two tilers are built so far. Each runs inside Magic, refuses bad parameters with a message before it writes anything, and prints its progress as it goes.
+Five tilers are built so far. Each runs inside Magic, refuses bad parameters with a message before it writes anything, and prints its progress as it goes.
 
 The `pair` tiler places two matched devices from nfet_01v8_lvt or pfet_01v8_lvt fingers. It draws three patterns, all built from two-finger units:
 
@@ -84,12 +89,19 @@ A unit is two fingers that share a drain, so every row starts and ends on the co
 
 Every row has a dummy finger at both ends, with its gate, outer side and body on the rail. Tap rows lie above and below every row of fingers, substrate taps on vss for an nfet pair and n-well taps on vdd for a pfet pair. A pair is tagged sensitive through the parameter `sensitive`, which is on by default because pairs serve as clock and converter input pairs.
 
+The `latch_pair` tiler draws the cross-coupled nfet pair of a CML latch on the rows of the pair tiler, in the abab or abba pattern. Each drain track is joined to the gate strap on its own side, q at the bottom to the gates of B and qb at the top to the gates of A, by one via at the same x. Both outputs therefore carry the same crossing. A latch pair is tagged sensitive by default.
+
+The `mirror` tiler draws a ratioed mirror from two-finger units on the same rows. The ratio is given in units, input first, and the units are placed as a palindrome wherever the counts allow one, so that the centroids coincide (B B A B B for 1:4, B A B A B for 2:3). When both counts are odd no palindrome exists, and the units are interleaved with one unit of offset. Both gate straps are joined through metal3 at the left end, the input drain is tied to the gate, and the sources are tied to the rail at both dummies. A mirror is not tagged sensitive, because it carries a bias.
+
+The `resistor_pair` tiler draws two matched resistors of series segments, interleaved A B A B with a dummy segment at each end on vss. The second resistor is drawn as the image of the first turned by 180 degrees about the cell centre. The links of the first resistor run in metal2 at the top and in metal3 at the bottom, so their images run in metal3 at the top and metal2 at the bottom, and no link crosses another on the same layer. Both resistors thus see the same wiring. Tap rows above and below tie the substrate to vss. A resistor pair is not tagged sensitive.
+
 The `ptap_ring` tiler draws a closed p-tap ring around an inner area of the size you give. The size is rounded up to the 0.5 um tap pitch. A ring is never tagged sensitive.
 
 Each tiler is built at three parameter sets, which are kept in primitives/. A parameter set is one call, for example:
 
 ```
 pair::build pair_nfet_abba device nfet pattern abba fingers 4 width 1 length 0.15
+mirror::build mirror_1to4 ratio 1:4 width 2 length 0.5
 ptap_ring::build ptap_ring_small width 6 height 5
 ```
 
@@ -100,11 +112,49 @@ ptap_ring::build ptap_ring_small width 6 height 5
 | pair | fingers | 4 | Fingers of each device |
 | pair | width, length | 1, 0.15 | W and L of one finger in um; a leaf cell of that size must exist |
 | pair | sensitive | 1 | Tag for the tap ring check |
-| both | kit | sky130A | The only kit the leaf cells are drawn for |
-| both | folder | build | Where mag/ and spice/ are written |
+| latch_pair | pattern | abba | abab or abba |
+| latch_pair | fingers, width, length | 4, 1, 0.15 | As for pair; the devices are nfet_01v8_lvt |
+| latch_pair | sensitive | 1 | Tag for the tap ring check |
+| mirror | device | nfet | nfet or pfet |
+| mirror | ratio | 1:4 | Two-finger units of the input and the output device |
+| mirror | width, length | 2, 0.5 | W and L of one finger in um; a leaf cell of that size must exist |
+| mirror | sensitive | 0 | Tag for the tap ring check |
+| resistor_pair | resistor | 0p69 | Segment kind; only res_high_po_0p69 is drawn |
+| resistor_pair | segments | 2 | Segments of each resistor, in series |
+| resistor_pair | sensitive | 0 | Tag for the tap ring check |
+| all | kit | sky130A | The only kit the leaf cells are drawn for |
+| all | folder | build | Where mag/ and spice/ are written |
 | ptap_ring | width, height | 5, 5 | Inner size in um, rounded up to the tap pitch |
 
-A pair's ports are da, db, ga, gb, s and the rail (vss for nfet, vdd for pfet), labelled on metal1. A ring has the one port vss.
+All ports are labelled on metal1.
+
+| Tiler | Ports |
+|---|---|
+| pair | da, db, ga, gb, s and the rail (vss for nfet, vdd for pfet) |
+| latch_pair | q (drain of A, gate of B), qb, s, vss |
+| mirror | in (drain and gate of the input device), out, and the rail |
+| resistor_pair | a1 and a2 at the ends of resistor A, b1 and b2 at those of B, vss |
+| ptap_ring | vss |
+
+## Testbenches
+
+The testbenches in benches/ are plain ngspice decks. They instantiate the tiled cells by name, and signoff supplies the extracted netlists, models and corners.
+
+| Bench | Cells | Prints |
+|---|---|---|
+| balance.sp | Every pair, latch pair and resistor pair | c_a_ff and c_b_ff, the capacitance of each matched net to everything else, and mismatch_pct = abs(c_a - c_b) / mean x 100, once a pair |
+| mirror.sp | Every mirror | error_1to1_pct and its likes, the output over input current against the nominal ratio at equal VDS, and ratio_error_pct, the one furthest from zero |
+
+The balance bench measures at 10 MHz with every device in saturation. A resistor is driven at one end with its other end open, so the whole resistor counts. The mirror bench feeds each input 5 uA for each um of input width. Because the mismatch statistic takes one value a sample, ratio_error_pct is the error of the mirror furthest off in that sample, and the error of each mirror is printed beside it.
+
+You can run one bench while you design:
+
+```
+signoff sim signoff/primitives.toml balance --corner tt
+signoff sim signoff/primitives.toml mirror --corner tt --samples 0
+```
+
+tests/bench.test runs both decks on stand-in cells of known ideal value, and tests/extracted.test compares their readings at tt with hand values: the drain capacitance of pair_nfet_abba from its diffusion area, perimeters and overlap with the kit's junction coefficients plus the wiring that Magic extracts, and the ratio of each mirror without mismatch with its width ratio. Because the sign-off's LVS does not compare resistor bodies, the same test also extracts each resistor pair and holds the length of every segment to the schematic's l=5.2.
 
 ## Specification and sign-off
 
