@@ -124,7 +124,7 @@ proc leaf::finger {kind width length} {
 proc leaf::dummy {kind width length} {
     set name [grid::finger_name $kind dummy $width $length]
     set licon [grid::rule licon]
-    set rail [expr {[grid::frame contact_x] + 0.03}]
+    set rail [grid::frame dummy_rail_x]
     set centre [grid::snap [expr {[grid::frame dummy_gate_x] + $length / 2.0}]]
     lassign [body $name $kind $width [grid::dummy_width $length]] bottom top
 

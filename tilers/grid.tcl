@@ -17,7 +17,7 @@ namespace eval grid {
     variable frame [dict create \
         head 0.6 column 0.23 column_overhang 0.025 contact_x 0.03 end_width 0.25 \
         strap_licon 0.235 tap_length 0.5 tap_height 0.6 \
-        dummy_gate_x 0.31 track_line 0.16]
+        dummy_gate_x 0.31 dummy_rail_x 0.06 track_line 0.16]
 
     # device kinds
     variable devices [dict create \
@@ -45,26 +45,25 @@ proc grid::frame {name} {
     return [dict get $frame $name]
 }
 
-proc grid::device {kind {key ""}} {
-    variable devices
-    if {![dict exists $devices $kind]} {
-        error "unknown device '$kind'; known devices are [join [dict keys $devices] {, }]"
+# Entry of a table of kinds, or one of its values
+proc grid::entry {table what kind key} {
+    if {![dict exists $table $kind]} {
+        error "unknown $what '$kind'; known ${what}s are [join [dict keys $table] {, }]"
     }
     if {$key eq ""} {
-        return [dict get $devices $kind]
+        return [dict get $table $kind]
     }
-    return [dict get $devices $kind $key]
+    return [dict get $table $kind $key]
+}
+
+proc grid::device {kind {key ""}} {
+    variable devices
+    return [entry $devices device $kind $key]
 }
 
 proc grid::resistor {kind {key ""}} {
     variable resistors
-    if {![dict exists $resistors $kind]} {
-        error "unknown resistor '$kind'; known resistors are [join [dict keys $resistors] {, }]"
-    }
-    if {$key eq ""} {
-        return [dict get $resistors $kind]
-    }
-    return [dict get $resistors $kind $key]
+    return [entry $resistors resistor $kind $key]
 }
 
 proc grid::resistor_name {kind} {

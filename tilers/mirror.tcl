@@ -67,7 +67,7 @@ proc mirror::units {input output} {
 proc mirror::source_tie {row total_width} {
     set y [dict get $row tracks s]
     set half [expr {[grid::frame track_line] / 2.0}]
-    set column [expr {[grid::frame contact_x] + 0.03 + [grid::rule licon] / 2.0}]
+    set column [expr {[grid::frame dummy_rail_x] + [grid::rule licon] / 2.0}]
     set right [expr {$total_width - $column}]
     grid::paint metal2 $column [expr {$y - $half}] [dict get $row first] [expr {$y + $half}]
     grid::paint metal2 [dict get $row last] [expr {$y - $half}] $right [expr {$y + $half}]
