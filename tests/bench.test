@@ -101,6 +101,19 @@ test bench-mirror-3 {the printed error is the mirror furthest off, a high one} -
     lmap value [printed $output ratio_error_pct] { format %.3f $value }
 } -result {5.000}
 
+test bench-mirror-4 {the first mirror is printed when it is furthest off} -body {
+    lassign [run_standins benches/mirror.sp $mirror_standins ".param error_1to1 = 6 error_1to4 = -2"] status output
+    lmap value [printed $output ratio_error_pct] { format %.3f $value }
+} -result {6.000}
+
+test bench-mirror-garbled {a garbled value in the cells stops the run} -body {
+    set garbled [string map [list ".subckt mirror_1to4 in out vss\nrin in vss 10k" ".subckt mirror_1to4 in out vss\nrin in vss ten kilo"] $mirror_standins]
+    if {$garbled eq $mirror_standins} {
+        error "the stand-in text to garble was not found"
+    }
+    lindex [run_standins benches/mirror.sp $garbled] 0
+} -result 1
+
 test bench-mirror-missing {a mirror missing from the cells stops the run} -body {
     set cut [regsub {\.subckt mirror_2to3 .*?\.ends\n} $mirror_standins {}]
     lindex [run_standins benches/mirror.sp $cut] 0

@@ -94,12 +94,13 @@ proc resistor_pair::build {name args} {
         grid::place $leaf [string tolower $letter]_$position [expr {$position * $pitch}] $bottom N [list $pitch $height]
     }
 
-    # tap rows, and the dummies tied to them
+    # tap rows centred on the segments, so that the turned image sees the same taps
     set step [grid::frame tap_length]
     set taps [expr {int(ceil($width / $step - 1e-6))}]
+    set tap_left [expr {($width - $taps * $step) / 2.0}]
     foreach y [list 0 [expr {$top + $tap_gap}]] row {0 1} {
         for {set cell 0} {$cell < $taps} {incr cell} {
-            grid::place substrate_tap tap_${row}_$cell [expr {$cell * $step}] $y N [list $step $tap_height]
+            grid::place substrate_tap tap_${row}_$cell [expr {$tap_left + $cell * $step}] $y N [list $step $tap_height]
         }
     }
     set pad_left [expr {($pitch - [grid::resistor $resistor width]) / 2.0 + [grid::resistor $resistor pad]}]
@@ -127,7 +128,7 @@ proc resistor_pair::build {name args} {
     grid::port a2 2 $x_last $y_end
     grid::port b1 3 [expr {2 * $cx - $x_first}] [expr {2 * $cy - $y_low}]
     grid::port b2 4 [expr {2 * $cx - $x_last}] [expr {2 * $cy - $y_end}]
-    grid::port vss 5 0.25 [expr {$tap_height / 2.0}]
+    grid::port vss 5 [expr {$tap_left + 0.25}] [expr {$tap_height / 2.0}]
 
     property generator tilers/resistor_pair.tcl
     property resistor $resistor

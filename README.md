@@ -93,7 +93,7 @@ The `latch_pair` tiler draws the cross-coupled nfet pair of a CML latch on the r
 
 The `mirror` tiler draws a ratioed mirror from two-finger units on the same rows. The ratio is given in units, input first, and the units are placed as a palindrome wherever the counts allow one, so that the centroids coincide (B B A B B for 1:4, B A B A B for 2:3). When both counts are odd no palindrome exists, and the units are interleaved with one unit of offset. Both gate straps are joined through metal3 at the left end, the input drain is tied to the gate, and the sources are tied to the rail at both dummies. A mirror is not tagged sensitive, because it carries a bias.
 
-The `resistor_pair` tiler draws two matched resistors of series segments, interleaved A B A B with a dummy segment at each end on vss. The second resistor is drawn as the image of the first turned by 180 degrees about the cell centre. The links of the first resistor run in metal2 at the top and in metal3 at the bottom, so their images run in metal3 at the top and metal2 at the bottom, and no link crosses another on the same layer. Both resistors thus see the same wiring. Tap rows above and below tie the substrate to vss. A resistor pair is not tagged sensitive.
+The `resistor_pair` tiler draws two matched resistors of series segments, interleaved A B A B with a dummy segment at each end on vss. The second resistor is drawn as the image of the first turned by 180 degrees about the cell centre. The links of the first resistor run in metal2 at the top and in metal3 at the bottom, so their images run in metal3 at the top and metal2 at the bottom, and no link crosses another on the same layer. Both resistors thus see the same wiring. Tap rows above and below, centred on the segments, tie the substrate to vss. A resistor pair is not tagged sensitive.
 
 The `ptap_ring` tiler draws a closed p-tap ring around an inner area of the size you give. The size is rounded up to the 0.5 um tap pitch. A ring is never tagged sensitive.
 
