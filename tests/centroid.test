@@ -109,6 +109,26 @@ test centroid-ratio-5 {a 1:4 set off by one finger fails on its centroid} -body 
     centroid::verdict probe abba {{b 0 0 1} {b 1 0 1} {a 3 0 0} {b 2 0 1} {b 4 0 1}} {1 4}
 } -match glob -result {fail {probe: common-centroid centroids differ*}}
 
+source tilers/grid.tcl
+source tilers/mirror.tcl
+
+test centroid-units-1 {mirror units form a palindrome wherever one count is even} -body {
+    set wrong {}
+    foreach ratio {{1 4} {2 3} {2 2} {4 1} {1 2} {2 6} {5 2} {4 4} {3 8}} {
+        lassign [mirror::units {*}$ratio] order centred
+        lassign $ratio input output
+        if {!$centred || $order ne [lreverse $order] || [llength [lsearch -all $order A]] != $input
+            || [llength [lsearch -all $order B]] != $output} {
+            lappend wrong "$ratio: $order"
+        }
+    }
+    set wrong
+} -result {}
+
+test centroid-units-2 {odd counts on both sides are interleaved and marked off centre} -body {
+    list [mirror::units 1 1] [mirror::units 3 3]
+} -result {{{A B} 0} {{A B A B A B} 0}}
+
 # Layout files written here
 test centroid-mag-1 {a pair with one finger off by one position fails} -body {
     centroid::judge tests/cases/pair_abba_off_by_one.mag

@@ -21,7 +21,7 @@ proc refusal {name} {
 
 test params-0 {the cases ran in Magic} -body {
     list $status [dict size $refusals]
-} -result {0 34}
+} -result {0 35}
 
 foreach {name pattern} {
     zero_fingers {pair: fingers must be a whole number of at least 1 a device, not '0'}
@@ -50,6 +50,7 @@ foreach {name pattern} {
     mirror_zero {mirror: ratio must be two whole numbers of two-finger units of at least 1, as 1:4, not '0:4'}
     mirror_garbled {mirror: ratio must be * not '1-4'}
     mirror_half {mirror: ratio must be * not '1:'}
+    mirror_octal {mirror: ratio must be * not '08:00'}
     mirror_device {mirror: unknown device 'nmos'*}
     mirror_length {mirror: length 0.149 um is under the nfet minimum of 0.15 um}
     mirror_leaf {mirror: no leaf cell pfet_finger_w2_l0p5*}

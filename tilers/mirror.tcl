@@ -11,7 +11,8 @@ proc mirror::check {name options} {
     variable defaults
     set params [grid::parameters mirror $name $defaults $options]
     set ratio [dict get $params ratio]
-    if {![regexp {^(\d+):(\d+)$} $ratio -> input output] || $input < 1 || $output < 1} {
+    if {![regexp {^(\d+):(\d+)$} $ratio -> input output]
+        || [scan $input %d] < 1 || [scan $output %d] < 1} {
         error "mirror: ratio must be two whole numbers of two-finger units of at least 1, as 1:4, not '$ratio'"
     }
     dict set params input [scan $input %d]
@@ -34,7 +35,7 @@ proc mirror::units {input output} {
     set half_a [expr {$input / 2}]
     set half_b [expr {$output / 2}]
     if {$input % 2 && $output % 2} {
-        # no palindrome: interleave and accept one unit of offset
+        # no palindrome: interleave and accept an offset of up to one unit
         set order {}
         for {set index 0} {$index < $total} {incr index} {
             set a_due [expr {($index + 1) * $input / double($total)}]

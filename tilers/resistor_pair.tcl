@@ -103,6 +103,8 @@ proc resistor_pair::build {name args} {
             grid::place substrate_tap tap_${row}_$cell [expr {$tap_left + $cell * $step}] $y N [list $step $tap_height]
         }
     }
+
+    # tie both dummies to the tap rows
     set pad_left [expr {($pitch - [grid::resistor $resistor width]) / 2.0 + [grid::resistor $resistor pad]}]
     set pad_right [expr {$pitch - $pad_left}]
     both $centre metal1 $pad_left $tap_height $pad_right [expr {$bottom + 0.1}]

@@ -28,6 +28,7 @@ set cases [list \
     mirror_zero {mirror::build bad_mirror ratio 0:4} \
     mirror_garbled {mirror::build bad_mirror ratio 1-4} \
     mirror_half {mirror::build bad_mirror ratio 1:} \
+    mirror_octal {mirror::build bad_mirror ratio 08:00} \
     mirror_device {mirror::build bad_mirror device nmos} \
     mirror_length {mirror::build bad_mirror length 0.149} \
     mirror_leaf {mirror::build bad_mirror device pfet length 0.5} \
