@@ -18,8 +18,7 @@ proc latch_pair::check {name options} {
     dict set params device nfet
 
     # the pair rules hold for the fingers, widths and leaves
-    set pair_options [dict remove $params device]
-    if {[catch {pair::check $name [dict merge $pair_options [dict create device nfet]]} message]} {
+    if {[catch {pair::check $name $params} message]} {
         error [regsub {^pair:} $message {latch_pair:}]
     }
     return $params
@@ -41,7 +40,7 @@ proc latch_pair::build {name args} {
     pair::link $row bottom $x
 
     # ports on metal1 of the row
-    set middle [expr {([dict get $row tracks da] + [dict get $row tracks s]) / 2.0}]
+    set middle [pair::label_y $row]
     grid::port q 1 [lindex [dict get $row columns da] 0] $middle
     grid::port qb 2 [lindex [dict get $row columns db] 0] $middle
     grid::port s 3 [lindex [dict get $row columns s] 0] $middle

@@ -94,8 +94,7 @@ proc mirror::build {name args} {
     set row [lindex [dict get $drawn rows] 0]
 
     # one gate: both straps joined at the left, and the input drain tied to it
-    set left [expr {[dict get $row strap_left] - 0.35}]
-    set in_left [expr {[dict get $row strap_left] + 0.16}]
+    lassign [pair::stub_x $row left] in_left left
     pair::gate_stub ga 0 [dict get $row top_strap] $in_left $left
     pair::gate_stub gb 0 [dict get $row bottom_strap] $in_left $left
     pair::riser g $left [dict get $row bottom_strap] [dict get $row top_strap]
@@ -105,7 +104,7 @@ proc mirror::build {name args} {
     source_tie $row [dict get $row width]
 
     # ports on metal1 of the row
-    set middle [expr {([dict get $row tracks da] + [dict get $row tracks s]) / 2.0}]
+    set middle [pair::label_y $row]
     grid::port in 1 [lindex [dict get $row columns da] 0] $middle
     grid::port out 2 [lindex [dict get $row columns db] 0] $middle
     grid::port $rail 3 0.25 [expr {$tap_height / 2.0}]

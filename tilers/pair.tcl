@@ -226,10 +226,8 @@ proc pair::layout {params orders} {
     # join the rows of a two-row centroid in metal3
     if {[llength $rows] == 2} {
         lassign $rows lower upper
-        set left [expr {[dict get $lower strap_left] - 0.35}]
-        set right [expr {[dict get $lower strap_right] + 0.35}]
-        set in_left [expr {[dict get $lower strap_left] + 0.16}]
-        set in_right [expr {[dict get $lower strap_right] - 0.16}]
+        lassign [stub_x $lower left] in_left left
+        lassign [stub_x $lower right] in_right right
         foreach row $rows number {0 1} {
             gate_stub ga $number [dict get $row top_strap] $in_left $left
             gate_stub gb $number [dict get $row bottom_strap] $in_right $right
@@ -263,6 +261,21 @@ proc pair::link {row side x} {
     }
     grid::place_origin via_m1_m2 link_${side}_[dict get $row index] $x $strap 90
     grid::paint metal2 [expr {$x - $half}] [expr {min($strap, $track)}] [expr {$x + $half}] [expr {max($strap, $track)}]
+}
+
+# Where a gate stub leaves a strap and where its riser stands, at one end of a row
+proc pair::stub_x {row side} {
+    if {$side eq "left"} {
+        set end [dict get $row strap_left]
+        return [list [expr {$end + 0.16}] [expr {$end - 0.35}]]
+    }
+    set end [dict get $row strap_right]
+    return [list [expr {$end - 0.16}] [expr {$end + 0.35}]]
+}
+
+# Height of the drain and source labels, between the da and s tracks
+proc pair::label_y {row} {
+    return [expr {([dict get $row tracks da] + [dict get $row tracks s]) / 2.0}]
 }
 
 # Middle of a row's gate straps, where the symmetric links are placed
@@ -308,7 +321,7 @@ proc pair::build {name args} {
 
     # ports on metal1 of the lowest row
     set row [lindex $rows 0]
-    set middle [expr {([dict get $row tracks da] + [dict get $row tracks s]) / 2.0}]
+    set middle [label_y $row]
     set index 1
     foreach net {da db} {
         grid::port $net $index [lindex [dict get $row columns $net] 0] $middle
