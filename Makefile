@@ -8,11 +8,16 @@ LAYOUTS := $(PRIMITIVES:%=build/mag/%.mag)
 
 .PHONY: all cells test unit signoff clean
 
-all: $(LAYOUTS)
+all: $(LAYOUTS) build/sweep.done
 
 # Tile one primitive; its netlist is written beside the layout
 build/mag/%.mag: primitives/%.tcl $(TILERS) $(LEAVES)
 	$(MAGIC_RUN) $<
+
+# Tile the fixed parameter sweep of every tiler, beside the primitives
+build/sweep.done: sweep/sets.tcl $(TILERS) $(LEAVES)
+	$(MAGIC_RUN) $<
+	touch $@
 
 # Redraw the committed leaf cells
 cells:

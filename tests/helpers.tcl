@@ -25,10 +25,11 @@ proc read_text {path} {
     return $text
 }
 
-# Parameters of each primitive, read by running its file with stand-in tilers
-proc primitive_parameters {} {
+# Tiler calls of some scripts, read by running them with stand-in tilers:
+# a dict of set name to its tiler, parameters and file
+proc tiler_calls {paths} {
     set found {}
-    foreach path [lsort [glob primitives/*.tcl]] {
+    foreach path $paths {
         set child [interp create -safe]
         $child eval {
             set ::calls {}
@@ -40,9 +41,20 @@ proc primitive_parameters {} {
         $child eval [read_text $path]
         foreach call [$child eval {set ::calls}] {
             lassign $call tiler name params
+            if {[dict exists $found $name]} {
+                error "$path tiles $name a second time"
+            }
             dict set found $name [dict create tiler $tiler params $params file $path]
         }
         interp delete $child
     }
     return $found
+}
+
+proc primitive_parameters {} {
+    return [tiler_calls [lsort [glob primitives/*.tcl]]]
+}
+
+proc sweep_parameters {} {
+    return [tiler_calls sweep/sets.tcl]
 }

@@ -86,12 +86,14 @@ proc tally {devices} {
 }
 
 set primitives [primitive_parameters]
+set sweep [sweep_parameters]
 
 test netlist-0 {every primitive file is listed} -body {
     dict size $primitives
 } -result [llength [glob primitives/*.tcl]]
 
-dict for {name entry} $primitives {
+# the primitives and every set of the sweep
+dict for {name entry} [dict merge $primitives $sweep] {
     set tiler [dict get $entry tiler]
     set params [dict get $entry params]
     switch -- $tiler {

@@ -39,9 +39,14 @@ set rings [lmap path [lsort [glob -nocomplain build/mag/ptap_ring_*.mag]] { file
 set out [scratch]
 lassign [run_magic checks/ring_net.tcl ARUTILE_OUT=$out "ARUTILE_CELLS=$rings"] status output
 
-test ring-0 {three rings were built and extracted} -body {
-    list [llength $rings] $status
-} -result {3 0}
+# the rings of the primitives and of the sweep
+set listed [lsort [dict keys [dict filter [dict merge [primitive_parameters] [sweep_parameters]] script {name entry} {
+    expr {[dict get $entry tiler] eq "ptap_ring"}
+}]]]
+
+test ring-0 {every listed ring was built and extracted} -body {
+    list [expr {$rings eq $listed}] [llength $rings] $status
+} -result [list 1 [llength $listed] 0]
 
 foreach ring $rings {
     test ring-$ring "$ring extracts to vss alone" -body {

@@ -225,21 +225,7 @@ proc pair::layout {params orders} {
 
     # join the rows of a two-row centroid in metal3
     if {[llength $rows] == 2} {
-        lassign $rows lower upper
-        lassign [stub_x $lower left] in_left left
-        lassign [stub_x $lower right] in_right right
-        foreach row $rows number {0 1} {
-            gate_stub ga $number [dict get $row top_strap] $in_left $left
-            gate_stub gb $number [dict get $row bottom_strap] $in_right $right
-        }
-        riser ga $left [dict get $lower top_strap] [dict get $upper top_strap]
-        riser gb $right [dict get $lower bottom_strap] [dict get $upper bottom_strap]
-        set first [dict get $lower first]
-        set step [expr {([dict get $lower last] - $first) / 4.0}]
-        foreach net {da s db} slot {1 2 3} {
-            set x [grid::snap [expr {$first + $slot * $step}]]
-            riser $net $x [dict get $lower tracks $net] [dict get $upper tracks $net]
-        }
+        join_rows {*}$rows
     }
 
     # n-well over the whole pfet pair
@@ -247,6 +233,146 @@ proc pair::layout {params orders} {
         grid::paint nwell -0.2 0 [expr {max($span, $tap_span) + 0.2}] $total
     }
     return [dict create rows $rows span [expr {max($span, $tap_span)}] height $total]
+}
+
+# Collect the metal2 a riser pad must clear
+proc pair::obstacles {rows} {
+    set via_x [expr {[grid::rule via1] / 2.0 + [grid::rule via1_end]}]
+    set via_y [expr {[grid::rule via1] / 2.0}]
+    set half [expr {[grid::frame track_line] / 2.0}]
+    set far 1e4
+    set boxes {}
+    foreach row $rows {
+        # via1 pads and tracks
+        dict for {net xs} [dict get $row columns] {
+            set y [dict get $row tracks $net]
+            foreach x $xs {
+                lappend boxes [list $net [expr {$x - $via_x}] [expr {$y - $via_y}] [expr {$x + $via_x}] [expr {$y + $via_y}]]
+            }
+            lappend boxes [list $net -$far [expr {$y - $half}] $far [expr {$y + $half}]]
+        }
+
+        # gate stubs out to both ends
+        lassign [stub_x $row left] in_left
+        lassign [stub_x $row right] in_right
+        set y [dict get $row top_strap]
+        lappend boxes [list ga -$far [expr {$y - $via_x}] [expr {$in_left + $via_y}] [expr {$y + $via_x}]]
+        set y [dict get $row bottom_strap]
+        lappend boxes [list gb [expr {$in_right - $via_y}] [expr {$y - $via_x}] $far [expr {$y + $via_x}]]
+    }
+    return $boxes
+}
+
+# Test a box against the metal2 spacing to other nets
+proc pair::clear {boxes net x1 y1 x2 y2} {
+    set space [grid::rule m2_space]
+    foreach box $boxes {
+        lassign $box other left bottom right top
+        if {$other eq $net} {
+            continue
+        }
+        set gap_x [expr {max($left - $x2, $x1 - $right)}]
+        set gap_y [expr {max($bottom - $y2, $y1 - $top)}]
+        if {$gap_x < $space - 1e-6 && $gap_y < $space - 1e-6} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Space metal3 risers by the via2 stack's pad
+proc pair::riser_pitch {} {
+    return [grid::up [expr {[grid::rule via2_m3] + [grid::rule m3_space]}]]
+}
+
+# Test a riser's via2 pads in both rows
+proc pair::pad_fits {boxes rows net x shift} {
+    set half_x [expr {[grid::rule via2_m2_x] / 2.0}]
+    set half_y [expr {[grid::rule via2_m2_y] / 2.0}]
+    foreach row $rows {
+        set y [expr {[dict get $row tracks $net] + $shift}]
+        if {![clear $boxes $net [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Find the riser spot nearest a target
+# At the short finger pitch no x inside a narrow row clears the via1 pads of
+# the next track, so a drain pad may also shift off its track, away from the
+# source track, and any pad may move past the row's end.
+proc pair::riser_spot {boxes rows net target away placed} {
+    set pitch [riser_pitch]
+    set span [expr {[dict get [lindex $rows 0] last] - [dict get [lindex $rows 0] first]}]
+    set reach [expr {int(ceil($span / 0.05)) + 40}]
+    for {set move 0} {$move <= $reach} {incr move} {
+        foreach sign {1 -1} {
+            set x [grid::snap [expr {$target + $sign * $move * 0.05}]]
+            set spaced 1
+            foreach other $placed {
+                if {abs($x - [lindex $other 0]) < $pitch - 1e-6} {
+                    set spaced 0
+                }
+            }
+            if {!$spaced} {
+                continue
+            }
+            foreach shift [expr {$away ? {0 0.05 0.1} : {0}}] {
+                if {[pad_fits $boxes $rows $net $x [expr {$away * $shift}]]} {
+                    return [list $x [expr {$away * $shift}]]
+                }
+            }
+        }
+    }
+    error "pair: no place for the $net riser that keeps the metal2 and metal3 spacing"
+}
+
+# Place the track risers from the quarters of the row
+proc pair::track_risers {lower upper} {
+    set rows [list $lower $upper]
+    set boxes [obstacles $rows]
+    set first [dict get $lower first]
+    set step [expr {([dict get $lower last] - $first) / 4.0}]
+    set placed {}
+    foreach net {da s db} slot {1 2 3} away {-1 0 1} {
+        set target [grid::snap [expr {$first + $slot * $step}]]
+        dict set placed $net [riser_spot $boxes $rows $net $target $away [dict values $placed]]
+    }
+    return $placed
+}
+
+# Join two rows with metal3 risers
+proc pair::join_rows {lower upper} {
+    set placed [track_risers $lower $upper]
+    set half [expr {[grid::frame track_line] / 2.0}]
+    set xs {}
+    dict for {net spot} $placed {
+        lassign $spot x shift
+        lappend xs $x
+        foreach row [list $lower $upper] {
+            # carry the track out to a pad past its ends
+            set y [dict get $row tracks $net]
+            set inside [expr {min(max($x, [dict get $row first]), [dict get $row last])}]
+            if {abs($x - $inside) > 1e-6} {
+                grid::paint metal2 [expr {min($x, $inside)}] [expr {$y - $half}] [expr {max($x, $inside)}] [expr {$y + $half}]
+            }
+        }
+        riser $net $x [expr {[dict get $lower tracks $net] + $shift}] [expr {[dict get $upper tracks $net] + $shift}]
+    }
+
+    # place the gate risers outside
+    set pitch [riser_pitch]
+    lassign [stub_x $lower left] in_left left
+    lassign [stub_x $lower right] in_right right
+    set left [grid::snap [expr {min($left, [tcl::mathfunc::min {*}$xs] - $pitch)}]]
+    set right [grid::snap [expr {max($right, [tcl::mathfunc::max {*}$xs] + $pitch)}]]
+    foreach row [list $lower $upper] number {0 1} {
+        gate_stub ga $number [dict get $row top_strap] $in_left $left
+        gate_stub gb $number [dict get $row bottom_strap] $in_right $right
+    }
+    riser ga $left [dict get $lower top_strap] [dict get $upper top_strap]
+    riser gb $right [dict get $lower bottom_strap] [dict get $upper bottom_strap]
 }
 
 # Join a gate strap to the drain track beside it: the top strap to db, the bottom strap to da

@@ -1,0 +1,126 @@
+# Fixed parameter sweep of the tilers
+
+# Tile pairs at the two smallest finger counts and at 16
+pair::build pair_nfet_l0p15_w1_abab_f2 device nfet length 0.15 width 1 pattern abab fingers 2
+pair::build pair_nfet_l0p15_w1_abab_f4 device nfet length 0.15 width 1 pattern abab fingers 4
+pair::build pair_nfet_l0p15_w1_abab_f16 device nfet length 0.15 width 1 pattern abab fingers 16
+pair::build pair_nfet_l0p15_w2_abab_f2 device nfet length 0.15 width 2 pattern abab fingers 2
+pair::build pair_nfet_l0p15_w2_abab_f4 device nfet length 0.15 width 2 pattern abab fingers 4
+pair::build pair_nfet_l0p15_w2_abab_f16 device nfet length 0.15 width 2 pattern abab fingers 16
+pair::build pair_nfet_l0p15_w1_abba_f4 device nfet length 0.15 width 1 pattern abba fingers 4
+pair::build pair_nfet_l0p15_w1_abba_f8 device nfet length 0.15 width 1 pattern abba fingers 8
+pair::build pair_nfet_l0p15_w1_abba_f16 device nfet length 0.15 width 1 pattern abba fingers 16
+pair::build pair_nfet_l0p15_w2_abba_f4 device nfet length 0.15 width 2 pattern abba fingers 4
+pair::build pair_nfet_l0p15_w2_abba_f8 device nfet length 0.15 width 2 pattern abba fingers 8
+pair::build pair_nfet_l0p15_w2_abba_f16 device nfet length 0.15 width 2 pattern abba fingers 16
+pair::build pair_nfet_l0p15_w1_2d_f4 device nfet length 0.15 width 1 pattern 2d fingers 4
+pair::build pair_nfet_l0p15_w1_2d_f8 device nfet length 0.15 width 1 pattern 2d fingers 8
+pair::build pair_nfet_l0p15_w1_2d_f16 device nfet length 0.15 width 1 pattern 2d fingers 16
+pair::build pair_nfet_l0p15_w2_2d_f4 device nfet length 0.15 width 2 pattern 2d fingers 4
+pair::build pair_nfet_l0p15_w2_2d_f8 device nfet length 0.15 width 2 pattern 2d fingers 8
+pair::build pair_nfet_l0p15_w2_2d_f16 device nfet length 0.15 width 2 pattern 2d fingers 16
+pair::build pair_nfet_l0p5_w1_abab_f2 device nfet length 0.5 width 1 pattern abab fingers 2
+pair::build pair_nfet_l0p5_w1_abab_f4 device nfet length 0.5 width 1 pattern abab fingers 4
+pair::build pair_nfet_l0p5_w1_abab_f16 device nfet length 0.5 width 1 pattern abab fingers 16
+pair::build pair_nfet_l0p5_w2_abab_f2 device nfet length 0.5 width 2 pattern abab fingers 2
+pair::build pair_nfet_l0p5_w2_abab_f4 device nfet length 0.5 width 2 pattern abab fingers 4
+pair::build pair_nfet_l0p5_w2_abab_f16 device nfet length 0.5 width 2 pattern abab fingers 16
+pair::build pair_nfet_l0p5_w1_abba_f4 device nfet length 0.5 width 1 pattern abba fingers 4
+pair::build pair_nfet_l0p5_w1_abba_f8 device nfet length 0.5 width 1 pattern abba fingers 8
+pair::build pair_nfet_l0p5_w1_abba_f16 device nfet length 0.5 width 1 pattern abba fingers 16
+pair::build pair_nfet_l0p5_w2_abba_f4 device nfet length 0.5 width 2 pattern abba fingers 4
+pair::build pair_nfet_l0p5_w2_abba_f8 device nfet length 0.5 width 2 pattern abba fingers 8
+pair::build pair_nfet_l0p5_w2_abba_f16 device nfet length 0.5 width 2 pattern abba fingers 16
+pair::build pair_nfet_l0p5_w1_2d_f4 device nfet length 0.5 width 1 pattern 2d fingers 4
+pair::build pair_nfet_l0p5_w1_2d_f8 device nfet length 0.5 width 1 pattern 2d fingers 8
+pair::build pair_nfet_l0p5_w1_2d_f16 device nfet length 0.5 width 1 pattern 2d fingers 16
+pair::build pair_nfet_l0p5_w2_2d_f4 device nfet length 0.5 width 2 pattern 2d fingers 4
+pair::build pair_nfet_l0p5_w2_2d_f8 device nfet length 0.5 width 2 pattern 2d fingers 8
+pair::build pair_nfet_l0p5_w2_2d_f16 device nfet length 0.5 width 2 pattern 2d fingers 16
+pair::build pair_pfet_l0p35_w1_abab_f2 device pfet length 0.35 width 1 pattern abab fingers 2
+pair::build pair_pfet_l0p35_w1_abab_f4 device pfet length 0.35 width 1 pattern abab fingers 4
+pair::build pair_pfet_l0p35_w1_abab_f16 device pfet length 0.35 width 1 pattern abab fingers 16
+pair::build pair_pfet_l0p35_w2_abab_f2 device pfet length 0.35 width 2 pattern abab fingers 2
+pair::build pair_pfet_l0p35_w2_abab_f4 device pfet length 0.35 width 2 pattern abab fingers 4
+pair::build pair_pfet_l0p35_w2_abab_f16 device pfet length 0.35 width 2 pattern abab fingers 16
+pair::build pair_pfet_l0p35_w1_abba_f4 device pfet length 0.35 width 1 pattern abba fingers 4
+pair::build pair_pfet_l0p35_w1_abba_f8 device pfet length 0.35 width 1 pattern abba fingers 8
+pair::build pair_pfet_l0p35_w1_abba_f16 device pfet length 0.35 width 1 pattern abba fingers 16
+pair::build pair_pfet_l0p35_w2_abba_f4 device pfet length 0.35 width 2 pattern abba fingers 4
+pair::build pair_pfet_l0p35_w2_abba_f8 device pfet length 0.35 width 2 pattern abba fingers 8
+pair::build pair_pfet_l0p35_w2_abba_f16 device pfet length 0.35 width 2 pattern abba fingers 16
+pair::build pair_pfet_l0p35_w1_2d_f4 device pfet length 0.35 width 1 pattern 2d fingers 4
+pair::build pair_pfet_l0p35_w1_2d_f8 device pfet length 0.35 width 1 pattern 2d fingers 8
+pair::build pair_pfet_l0p35_w1_2d_f16 device pfet length 0.35 width 1 pattern 2d fingers 16
+pair::build pair_pfet_l0p35_w2_2d_f4 device pfet length 0.35 width 2 pattern 2d fingers 4
+pair::build pair_pfet_l0p35_w2_2d_f8 device pfet length 0.35 width 2 pattern 2d fingers 8
+pair::build pair_pfet_l0p35_w2_2d_f16 device pfet length 0.35 width 2 pattern 2d fingers 16
+
+# Tile latch pairs at the two smallest finger counts and at 16
+latch_pair::build latch_pair_l0p15_w1_abab_f2 length 0.15 width 1 pattern abab fingers 2
+latch_pair::build latch_pair_l0p15_w1_abab_f4 length 0.15 width 1 pattern abab fingers 4
+latch_pair::build latch_pair_l0p15_w1_abab_f16 length 0.15 width 1 pattern abab fingers 16
+latch_pair::build latch_pair_l0p15_w2_abab_f2 length 0.15 width 2 pattern abab fingers 2
+latch_pair::build latch_pair_l0p15_w2_abab_f4 length 0.15 width 2 pattern abab fingers 4
+latch_pair::build latch_pair_l0p15_w2_abab_f16 length 0.15 width 2 pattern abab fingers 16
+latch_pair::build latch_pair_l0p15_w1_abba_f4 length 0.15 width 1 pattern abba fingers 4
+latch_pair::build latch_pair_l0p15_w1_abba_f8 length 0.15 width 1 pattern abba fingers 8
+latch_pair::build latch_pair_l0p15_w1_abba_f16 length 0.15 width 1 pattern abba fingers 16
+latch_pair::build latch_pair_l0p15_w2_abba_f4 length 0.15 width 2 pattern abba fingers 4
+latch_pair::build latch_pair_l0p15_w2_abba_f8 length 0.15 width 2 pattern abba fingers 8
+latch_pair::build latch_pair_l0p15_w2_abba_f16 length 0.15 width 2 pattern abba fingers 16
+latch_pair::build latch_pair_l0p5_w1_abab_f2 length 0.5 width 1 pattern abab fingers 2
+latch_pair::build latch_pair_l0p5_w1_abab_f4 length 0.5 width 1 pattern abab fingers 4
+latch_pair::build latch_pair_l0p5_w1_abab_f16 length 0.5 width 1 pattern abab fingers 16
+latch_pair::build latch_pair_l0p5_w2_abab_f2 length 0.5 width 2 pattern abab fingers 2
+latch_pair::build latch_pair_l0p5_w2_abab_f4 length 0.5 width 2 pattern abab fingers 4
+latch_pair::build latch_pair_l0p5_w2_abab_f16 length 0.5 width 2 pattern abab fingers 16
+latch_pair::build latch_pair_l0p5_w1_abba_f4 length 0.5 width 1 pattern abba fingers 4
+latch_pair::build latch_pair_l0p5_w1_abba_f8 length 0.5 width 1 pattern abba fingers 8
+latch_pair::build latch_pair_l0p5_w1_abba_f16 length 0.5 width 1 pattern abba fingers 16
+latch_pair::build latch_pair_l0p5_w2_abba_f4 length 0.5 width 2 pattern abba fingers 4
+latch_pair::build latch_pair_l0p5_w2_abba_f8 length 0.5 width 2 pattern abba fingers 8
+latch_pair::build latch_pair_l0p5_w2_abba_f16 length 0.5 width 2 pattern abba fingers 16
+
+# Tile mirrors at the four smallest ratios and at 4:16
+# The four ratios give each unit order: both counts odd, input odd, output odd and both even.
+mirror::build mirror_nfet_l0p15_w1_1to1 device nfet length 0.15 width 1 ratio 1:1
+mirror::build mirror_nfet_l0p15_w1_1to2 device nfet length 0.15 width 1 ratio 1:2
+mirror::build mirror_nfet_l0p15_w1_2to1 device nfet length 0.15 width 1 ratio 2:1
+mirror::build mirror_nfet_l0p15_w1_2to2 device nfet length 0.15 width 1 ratio 2:2
+mirror::build mirror_nfet_l0p15_w1_4to16 device nfet length 0.15 width 1 ratio 4:16
+mirror::build mirror_nfet_l0p15_w2_1to1 device nfet length 0.15 width 2 ratio 1:1
+mirror::build mirror_nfet_l0p15_w2_1to2 device nfet length 0.15 width 2 ratio 1:2
+mirror::build mirror_nfet_l0p15_w2_2to1 device nfet length 0.15 width 2 ratio 2:1
+mirror::build mirror_nfet_l0p15_w2_2to2 device nfet length 0.15 width 2 ratio 2:2
+mirror::build mirror_nfet_l0p15_w2_4to16 device nfet length 0.15 width 2 ratio 4:16
+mirror::build mirror_nfet_l0p5_w1_1to1 device nfet length 0.5 width 1 ratio 1:1
+mirror::build mirror_nfet_l0p5_w1_1to2 device nfet length 0.5 width 1 ratio 1:2
+mirror::build mirror_nfet_l0p5_w1_2to1 device nfet length 0.5 width 1 ratio 2:1
+mirror::build mirror_nfet_l0p5_w1_2to2 device nfet length 0.5 width 1 ratio 2:2
+mirror::build mirror_nfet_l0p5_w1_4to16 device nfet length 0.5 width 1 ratio 4:16
+mirror::build mirror_nfet_l0p5_w2_1to1 device nfet length 0.5 width 2 ratio 1:1
+mirror::build mirror_nfet_l0p5_w2_1to2 device nfet length 0.5 width 2 ratio 1:2
+mirror::build mirror_nfet_l0p5_w2_2to1 device nfet length 0.5 width 2 ratio 2:1
+mirror::build mirror_nfet_l0p5_w2_2to2 device nfet length 0.5 width 2 ratio 2:2
+mirror::build mirror_nfet_l0p5_w2_4to16 device nfet length 0.5 width 2 ratio 4:16
+mirror::build mirror_pfet_l0p35_w1_1to1 device pfet length 0.35 width 1 ratio 1:1
+mirror::build mirror_pfet_l0p35_w1_1to2 device pfet length 0.35 width 1 ratio 1:2
+mirror::build mirror_pfet_l0p35_w1_2to1 device pfet length 0.35 width 1 ratio 2:1
+mirror::build mirror_pfet_l0p35_w1_2to2 device pfet length 0.35 width 1 ratio 2:2
+mirror::build mirror_pfet_l0p35_w1_4to16 device pfet length 0.35 width 1 ratio 4:16
+mirror::build mirror_pfet_l0p35_w2_1to1 device pfet length 0.35 width 2 ratio 1:1
+mirror::build mirror_pfet_l0p35_w2_1to2 device pfet length 0.35 width 2 ratio 1:2
+mirror::build mirror_pfet_l0p35_w2_2to1 device pfet length 0.35 width 2 ratio 2:1
+mirror::build mirror_pfet_l0p35_w2_2to2 device pfet length 0.35 width 2 ratio 2:2
+mirror::build mirror_pfet_l0p35_w2_4to16 device pfet length 0.35 width 2 ratio 4:16
+
+# Tile resistor pairs at 1, 2 and 16 segments
+resistor_pair::build resistor_pair_0p69_s1 resistor 0p69 segments 1
+resistor_pair::build resistor_pair_0p69_s2 resistor 0p69 segments 2
+resistor_pair::build resistor_pair_0p69_s16 resistor 0p69 segments 16
+
+# Tile rings at the smallest size, unequal sides and a large size
+ptap_ring::build ptap_ring_0p5x0p5 width 0.5 height 0.5
+ptap_ring::build ptap_ring_5x2 width 5 height 2
+ptap_ring::build ptap_ring_20x20 width 20 height 20

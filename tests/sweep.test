@@ -1,0 +1,257 @@
+# Parameter sweep of the tilers
+
+source [file join [file dirname [info script]] helpers.tcl]
+source tilers/grid.tcl
+source tilers/pair.tcl
+source tilers/latch_pair.tcl
+source tilers/mirror.tcl
+source tilers/resistor_pair.tcl
+source tilers/ptap_ring.tcl
+
+# Read a configuration's library cells
+proc listed_cells {path} {
+    if {![file isfile $path]} {
+        error "no configuration $path"
+    }
+    set text [read_text $path]
+    if {![regexp {\ncells = \[([^\]]*)\]} $text -> body]} {
+        error "$path has no cells list"
+    }
+    set cells {}
+    foreach line [split $body \n] {
+        set line [string trim [regsub {#.*$} $line {}]]
+        if {$line eq ""} {
+            continue
+        }
+        foreach item [split [string trimright $line ,] ,] {
+            if {![regexp {^\s*"([a-z0-9_]+)"\s*$} $item -> name]} {
+                error "unread cell entry in $path: $item"
+            }
+            lappend cells $name
+        }
+    }
+    return $cells
+}
+
+# Find the finger leaves of a device kind
+proc finger_leaves {device} {
+    set found {}
+    foreach path [glob -nocomplain cells/${device}_finger_w*_l*.mag] {
+        if {[regexp {_w([0-9p]+)_l([0-9p]+)\.mag$} $path -> w l]} {
+            lappend found [list [string map {p .} $w] [string map {p .} $l]]
+        }
+    }
+    return [lsort $found]
+}
+
+# Collect the finger counts a tiler accepts
+proc valid_fingers {tiler params} {
+    set counts {}
+    for {set fingers 1} {$fingers <= 32} {incr fingers} {
+        if {![catch {${tiler}::check probe [dict merge $params [dict create fingers $fingers]]}]} {
+            lappend counts $fingers
+        }
+    }
+    return $counts
+}
+
+# Collect the parameters of one tiler's sets
+proc set_keys {sets tiler keys} {
+    set found {}
+    dict for {name entry} $sets {
+        if {[dict get $entry tiler] ne $tiler} {
+            continue
+        }
+        set params [dict merge [set ${tiler}::defaults] [dict get $entry params]]
+        lappend found [lmap key $keys { format %s [dict get $params $key] }]
+    }
+    return $found
+}
+
+# List what the sweep lacks
+proc sweep_gaps {sets} {
+    set gaps {}
+    foreach tiler {pair latch_pair} devices {{nfet pfet} {nfet}} patterns [list $pair::patterns $latch_pair::patterns] {
+        # the latch pair is nfet only and has no device key
+        if {$tiler eq "pair"} {
+            set have [set_keys $sets $tiler {device length width pattern fingers}]
+        } else {
+            set have [lmap key [set_keys $sets $tiler {length width pattern fingers}] { linsert $key 0 nfet }]
+        }
+        foreach device $devices {
+            foreach leaf [finger_leaves $device] {
+                lassign $leaf width length
+                foreach pattern $patterns {
+                    set params [dict create device $device width $width length $length pattern $pattern]
+                    if {$tiler eq "latch_pair"} {
+                        dict unset params device
+                    }
+                    set want [lrange [valid_fingers $tiler $params] 0 1]
+                    set large 0
+                    foreach key $have {
+                        lassign $key d l w p f
+                        if {$d eq $device && $l == $length && $w == $width && $p eq $pattern} {
+                            set want [lsearch -all -inline -not -exact $want $f]
+                            if {$f >= 16} {
+                                set large 1
+                            }
+                        }
+                    }
+                    foreach fingers $want {
+                        lappend gaps "$tiler $device L $length W $width $pattern $fingers fingers"
+                    }
+                    if {!$large} {
+                        lappend gaps "$tiler $device L $length W $width $pattern 16 fingers or more"
+                    }
+                }
+            }
+        }
+    }
+
+    set have [set_keys $sets mirror {device length width ratio}]
+    foreach device {nfet pfet} {
+        foreach leaf [finger_leaves $device] {
+            lassign $leaf width length
+            set large 0
+            set want {1:1 1:2 2:1 2:2}
+            foreach key $have {
+                lassign $key d l w ratio
+                if {$d eq $device && $l == $length && $w == $width} {
+                    set want [lsearch -all -inline -not -exact $want $ratio]
+                    if {[lindex [split $ratio :] 1] >= 16} {
+                        set large 1
+                    }
+                }
+            }
+            foreach ratio $want {
+                lappend gaps "mirror $device L $length W $width ratio $ratio"
+            }
+            if {!$large} {
+                lappend gaps "mirror $device L $length W $width 16 output units or more"
+            }
+        }
+    }
+
+    set have [set_keys $sets resistor_pair {resistor segments}]
+    foreach resistor [dict keys $grid::resistors] {
+        set want {1 2}
+        set large 0
+        foreach key $have {
+            lassign $key kind segments
+            if {$kind eq $resistor} {
+                set want [lsearch -all -inline -not -exact $want $segments]
+                if {$segments >= 8} {
+                    set large 1
+                }
+            }
+        }
+        foreach segments $want {
+            lappend gaps "resistor_pair $resistor $segments segments"
+        }
+        if {!$large} {
+            lappend gaps "resistor_pair $resistor 8 segments or more"
+        }
+    }
+
+    set rings [lsort -unique [set_keys $sets ptap_ring {width height}]]
+    set step [grid::frame tap_length]
+    set smallest [lsearch -all -inline $rings [list $step $step]]
+    if {[llength $smallest] == 0} {
+        lappend gaps "ptap_ring $step x $step"
+    }
+    if {[llength $rings] - [llength $smallest] < 2} {
+        lappend gaps "ptap_ring two sizes besides the smallest"
+    }
+    return $gaps
+}
+
+set sweep [sweep_parameters]
+set primitives [primitive_parameters]
+
+test sweep-listed {every set of the sweep is a cell of the primitive sign-off} -body {
+    set cells [listed_cells signoff/primitives.toml]
+    lmap name [dict keys $sweep] { expr {$name in $cells ? [continue] : $name} }
+} -result {}
+
+test sweep-names {no set of the sweep shares a name with a primitive} -body {
+    lmap name [dict keys $sweep] { expr {[dict exists $primitives $name] ? $name : [continue]} }
+} -result {}
+
+test sweep-built {every set of the sweep was tiled with its netlist} -body {
+    set missing {}
+    foreach name [dict keys $sweep] {
+        foreach path [list build/mag/$name.mag build/spice/$name.spice] {
+            if {![file isfile $path]} {
+                lappend missing $path
+            }
+        }
+    }
+    puts "  sweep: [dict size $sweep] sets"
+    set missing
+} -result {}
+
+test sweep-cover {the sweep covers every tiler's discrete parameters} -body {
+    sweep_gaps $sweep
+} -result {}
+
+# Keep the two-row sets that failed DRC before the riser search
+test sweep-riser-sets {the four two-row sets that failed DRC are in the sweep} -body {
+    set keys [set_keys $sweep pair {device pattern fingers width length}]
+    lmap want {{nfet 2d 4 1 0.15} {nfet 2d 4 2 0.15} {pfet 2d 8 1 0.35} {nfet 2d 16 1 0.15}} {
+        expr {$want in $keys ? [continue] : $want}
+    }
+} -result {}
+
+# Take a set out or change it
+test sweep-gap-1 {a sweep without the smallest two-row pfet pair has a gap} -body {
+    sweep_gaps [dict remove $sweep pair_pfet_l0p35_w2_2d_f4]
+} -result {{pair pfet L 0.35 W 2 2d 4 fingers}}
+
+test sweep-gap-2 {a large count of 12, just under 16, leaves a gap} -body {
+    set changed $sweep
+    dict set changed latch_pair_l0p5_w2_abba_f16 params \
+        {length 0.5 width 2 pattern abba fingers 12}
+    sweep_gaps $changed
+} -result {{latch_pair nfet L 0.5 W 2 abba 16 fingers or more}}
+
+test sweep-gap-3 {a mirror without its 2:1 ratio has a gap} -body {
+    sweep_gaps [dict remove $sweep mirror_pfet_l0p35_w1_2to1]
+} -result {{mirror pfet L 0.35 W 1 ratio 2:1}}
+
+test sweep-gap-4 {a resistor pair of 7 segments, just under 8, leaves a gap} -body {
+    set changed $sweep
+    dict set changed resistor_pair_0p69_s16 params {resistor 0p69 segments 7}
+    sweep_gaps $changed
+} -result {{resistor_pair 0p69 8 segments or more}}
+
+test sweep-gap-5 {rings without the smallest have a gap} -body {
+    sweep_gaps [dict remove $sweep ptap_ring_0p5x0p5]
+} -result {{ptap_ring 0.5 x 0.5}}
+
+test sweep-gap-6 {one ring besides the smallest is too few} -body {
+    sweep_gaps [dict remove $sweep ptap_ring_5x2]
+} -result {{ptap_ring two sizes besides the smallest}}
+
+# Refuse broken inputs
+test sweep-missing-config {a missing configuration is an error} -body {
+    listed_cells signoff/no_such.toml
+} -returnCodes error -match glob -result {no configuration*}
+
+test sweep-garbled-config {an unread cell entry is an error} -body {
+    set folder [scratch]
+    set path [file join $folder garbled.toml]
+    fileutil::writeFile $path "\[library\]\ncells = \[\n    \"pair_a\", pair_b,\n\]\n"
+    set status [catch {listed_cells $path} message]
+    file delete -force $folder
+    list $status [string match "unread cell entry*" $message]
+} -result {1 1}
+
+test sweep-garbled-list {a sweep line calling no tiler is an error} -body {
+    tiler_calls tests/cases/sweep_garbled.tcl
+} -returnCodes error -match glob -result {invalid command name*}
+
+test sweep-twice {a set tiled twice is an error} -body {
+    tiler_calls tests/cases/sweep_twice.tcl
+} -returnCodes error -match glob -result {*tiles pair_twice a second time}
+
+cleanupTests

@@ -30,7 +30,7 @@ You run everything from the top of the repository.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds every layout and netlist from source into build/ (build/mag/NAME.mag and build/spice/NAME.spice) |
+| `make` | Builds every layout and netlist from source into build/ (build/mag/NAME.mag and build/spice/NAME.spice), the parameter sweep included |
 | `make test` | Runs the tcltest tests in tests/, then `signoff run signoff/primitives.toml`, and prints signoff/pending and tests/misses |
 | `make cells` | Redraws the committed leaf cells in cells/ from cells/leaf.tcl |
 
@@ -45,6 +45,7 @@ A test case that fails and is kept as a known weakness is listed in tests/misses
 | cells/ | Leaf cells, one .mag each, and the script that draws them |
 | tilers/ | Tiler procedures, one file per primitive kind, with the shared grid, geometry and netlist helpers |
 | primitives/ | The three parameter sets of each tiler |
+| sweep/ | The fixed parameter sweep of every tiler |
 | checks/ | Layout checks written for the project |
 | tests/ | Tests, with cases/ for inputs written here, fixtures/ for files taken from elsewhere, faults/ for planted bugs, and the misses list |
 | benches/ | ngspice testbenches |
@@ -86,6 +87,8 @@ The `pair` tiler places two matched devices from nfet_01v8_lvt or pfet_01v8_lvt 
 | 2d, two-row common centroid | A B B A order in one row and B A A B in the other (AABB over BBAA for 4 fingers) | Multiple of 4 |
 
 A unit is two fingers that share a drain, so every row starts and ends on the common source. The dummies at the row ends then load the source and not one of the matched drains.
+
+The two rows of a 2d pair are joined by five metal3 risers, one for each drain track, the source track and the two gate straps. The track risers start at the quarters of the row and are moved along x until each via2 pad keeps 0.14 um of metal2 spacing from the via1 pads, tracks and gate stubs of other nets in both rows, and each riser keeps 0.65 um centre spacing from the others. At the 0.48 um finger pitch of an L 0.15 um nfet of W 1 um, no x inside the row clears the via1 pads of the next track. There a drain riser's pad is shifted off its track, away from the source track, and the source riser lands just past the end of the row. The gate risers are placed outside the track risers.
 
 Every row has a dummy finger at both ends, with its gate, outer side and body on the rail. Tap rows lie above and below every row of fingers, substrate taps on vss for an nfet pair and n-well taps on vdd for a pfet pair. A pair is tagged sensitive through the parameter `sensitive`, which is on by default because pairs serve as clock and converter input pairs.
 
@@ -135,6 +138,22 @@ All ports are labelled on metal1.
 | mirror | in (drain and gate of the input device), out, and the rail |
 | resistor_pair | a1 and a2 at the ends of resistor A, b1 and b2 at those of B, vss |
 | ptap_ring | vss |
+
+## Parameter sweep
+
+sweep/sets.tcl tiles every tiler over its discrete parameters, and signoff/primitives.toml lists each set beside the primitives, so every set is judged in drc, lvs and pex on every run. It holds 114 sets.
+
+| Tiler | Sets | Parameters |
+|---|---|---|
+| pair | 54 | nfet at L 0.15 and 0.5 um and pfet at L 0.35 um, W 1 and 2 um, each pattern, at the two smallest valid finger counts and at 16 |
+| latch_pair | 24 | L 0.15 and 0.5 um, W 1 and 2 um, abab and abba, at the two smallest valid finger counts and at 16 |
+| mirror | 30 | Each device, length and width at ratios 1:1, 1:2, 2:1 and 2:2 (one of each unit order) and at 4:16 |
+| resistor_pair | 3 | 1, 2 and 16 segments of res_high_po_0p69 |
+| ptap_ring | 3 | 0.5 x 0.5 um (the smallest), 5 x 2 um and 20 x 20 um |
+
+tests/sweep.test requires every set to be listed in the sign-off and built, and it derives the combinations that the sweep must cover from the leaf cells and the tilers' own parameter checks, so a new leaf size leaves a gap until its sets are added. The centroid and netlist tests run on every set as well. No bench measures the sweep, so the balance of its pairs is not measured.
+
+In a run of `taskset -c 0,1 signoff run signoff/primitives.toml` on 2026-12-20, all 129 cells passed drc and pex, and all but the six rings passed lvs. The rings fail lvs for the reason given under Specification and sign-off. The run took 152 s on two cores.
 
 ## Testbenches
 
