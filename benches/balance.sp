@@ -27,6 +27,96 @@ xpair_pfet_2d_b mid nb_pair_pfet_2d mid mid vdd vdd pair_pfet_2d
 va_pair_pfet_2d na_pair_pfet_2d 0 dc {vdd / 2} ac 1
 vb_pair_pfet_2d nb_pair_pfet_2d 0 dc {vdd / 2} ac 1
 
+* two-row pairs of the sweep, whose risers are placed by a search
+xpair_nfet_l0p15_w1_2d_f4_a na_pair_nfet_l0p15_w1_2d_f4 mid mid mid 0 0 pair_nfet_l0p15_w1_2d_f4
+xpair_nfet_l0p15_w1_2d_f4_b mid nb_pair_nfet_l0p15_w1_2d_f4 mid mid 0 0 pair_nfet_l0p15_w1_2d_f4
+va_pair_nfet_l0p15_w1_2d_f4 na_pair_nfet_l0p15_w1_2d_f4 0 dc {vdd / 2} ac 1
+vb_pair_nfet_l0p15_w1_2d_f4 nb_pair_nfet_l0p15_w1_2d_f4 0 dc {vdd / 2} ac 1
+
+xpair_nfet_l0p15_w1_2d_f8_a na_pair_nfet_l0p15_w1_2d_f8 mid mid mid 0 0 pair_nfet_l0p15_w1_2d_f8
+xpair_nfet_l0p15_w1_2d_f8_b mid nb_pair_nfet_l0p15_w1_2d_f8 mid mid 0 0 pair_nfet_l0p15_w1_2d_f8
+va_pair_nfet_l0p15_w1_2d_f8 na_pair_nfet_l0p15_w1_2d_f8 0 dc {vdd / 2} ac 1
+vb_pair_nfet_l0p15_w1_2d_f8 nb_pair_nfet_l0p15_w1_2d_f8 0 dc {vdd / 2} ac 1
+
+xpair_nfet_l0p15_w1_2d_f16_a na_pair_nfet_l0p15_w1_2d_f16 mid mid mid 0 0 pair_nfet_l0p15_w1_2d_f16
+xpair_nfet_l0p15_w1_2d_f16_b mid nb_pair_nfet_l0p15_w1_2d_f16 mid mid 0 0 pair_nfet_l0p15_w1_2d_f16
+va_pair_nfet_l0p15_w1_2d_f16 na_pair_nfet_l0p15_w1_2d_f16 0 dc {vdd / 2} ac 1
+vb_pair_nfet_l0p15_w1_2d_f16 nb_pair_nfet_l0p15_w1_2d_f16 0 dc {vdd / 2} ac 1
+
+xpair_nfet_l0p15_w2_2d_f4_a na_pair_nfet_l0p15_w2_2d_f4 mid mid mid 0 0 pair_nfet_l0p15_w2_2d_f4
+xpair_nfet_l0p15_w2_2d_f4_b mid nb_pair_nfet_l0p15_w2_2d_f4 mid mid 0 0 pair_nfet_l0p15_w2_2d_f4
+va_pair_nfet_l0p15_w2_2d_f4 na_pair_nfet_l0p15_w2_2d_f4 0 dc {vdd / 2} ac 1
+vb_pair_nfet_l0p15_w2_2d_f4 nb_pair_nfet_l0p15_w2_2d_f4 0 dc {vdd / 2} ac 1
+
+xpair_nfet_l0p15_w2_2d_f8_a na_pair_nfet_l0p15_w2_2d_f8 mid mid mid 0 0 pair_nfet_l0p15_w2_2d_f8
+xpair_nfet_l0p15_w2_2d_f8_b mid nb_pair_nfet_l0p15_w2_2d_f8 mid mid 0 0 pair_nfet_l0p15_w2_2d_f8
+va_pair_nfet_l0p15_w2_2d_f8 na_pair_nfet_l0p15_w2_2d_f8 0 dc {vdd / 2} ac 1
+vb_pair_nfet_l0p15_w2_2d_f8 nb_pair_nfet_l0p15_w2_2d_f8 0 dc {vdd / 2} ac 1
+
+xpair_nfet_l0p15_w2_2d_f16_a na_pair_nfet_l0p15_w2_2d_f16 mid mid mid 0 0 pair_nfet_l0p15_w2_2d_f16
+xpair_nfet_l0p15_w2_2d_f16_b mid nb_pair_nfet_l0p15_w2_2d_f16 mid mid 0 0 pair_nfet_l0p15_w2_2d_f16
+va_pair_nfet_l0p15_w2_2d_f16 na_pair_nfet_l0p15_w2_2d_f16 0 dc {vdd / 2} ac 1
+vb_pair_nfet_l0p15_w2_2d_f16 nb_pair_nfet_l0p15_w2_2d_f16 0 dc {vdd / 2} ac 1
+
+xpair_nfet_l0p5_w1_2d_f4_a na_pair_nfet_l0p5_w1_2d_f4 mid mid mid 0 0 pair_nfet_l0p5_w1_2d_f4
+xpair_nfet_l0p5_w1_2d_f4_b mid nb_pair_nfet_l0p5_w1_2d_f4 mid mid 0 0 pair_nfet_l0p5_w1_2d_f4
+va_pair_nfet_l0p5_w1_2d_f4 na_pair_nfet_l0p5_w1_2d_f4 0 dc {vdd / 2} ac 1
+vb_pair_nfet_l0p5_w1_2d_f4 nb_pair_nfet_l0p5_w1_2d_f4 0 dc {vdd / 2} ac 1
+
+xpair_nfet_l0p5_w1_2d_f8_a na_pair_nfet_l0p5_w1_2d_f8 mid mid mid 0 0 pair_nfet_l0p5_w1_2d_f8
+xpair_nfet_l0p5_w1_2d_f8_b mid nb_pair_nfet_l0p5_w1_2d_f8 mid mid 0 0 pair_nfet_l0p5_w1_2d_f8
+va_pair_nfet_l0p5_w1_2d_f8 na_pair_nfet_l0p5_w1_2d_f8 0 dc {vdd / 2} ac 1
+vb_pair_nfet_l0p5_w1_2d_f8 nb_pair_nfet_l0p5_w1_2d_f8 0 dc {vdd / 2} ac 1
+
+xpair_nfet_l0p5_w1_2d_f16_a na_pair_nfet_l0p5_w1_2d_f16 mid mid mid 0 0 pair_nfet_l0p5_w1_2d_f16
+xpair_nfet_l0p5_w1_2d_f16_b mid nb_pair_nfet_l0p5_w1_2d_f16 mid mid 0 0 pair_nfet_l0p5_w1_2d_f16
+va_pair_nfet_l0p5_w1_2d_f16 na_pair_nfet_l0p5_w1_2d_f16 0 dc {vdd / 2} ac 1
+vb_pair_nfet_l0p5_w1_2d_f16 nb_pair_nfet_l0p5_w1_2d_f16 0 dc {vdd / 2} ac 1
+
+xpair_nfet_l0p5_w2_2d_f4_a na_pair_nfet_l0p5_w2_2d_f4 mid mid mid 0 0 pair_nfet_l0p5_w2_2d_f4
+xpair_nfet_l0p5_w2_2d_f4_b mid nb_pair_nfet_l0p5_w2_2d_f4 mid mid 0 0 pair_nfet_l0p5_w2_2d_f4
+va_pair_nfet_l0p5_w2_2d_f4 na_pair_nfet_l0p5_w2_2d_f4 0 dc {vdd / 2} ac 1
+vb_pair_nfet_l0p5_w2_2d_f4 nb_pair_nfet_l0p5_w2_2d_f4 0 dc {vdd / 2} ac 1
+
+xpair_nfet_l0p5_w2_2d_f8_a na_pair_nfet_l0p5_w2_2d_f8 mid mid mid 0 0 pair_nfet_l0p5_w2_2d_f8
+xpair_nfet_l0p5_w2_2d_f8_b mid nb_pair_nfet_l0p5_w2_2d_f8 mid mid 0 0 pair_nfet_l0p5_w2_2d_f8
+va_pair_nfet_l0p5_w2_2d_f8 na_pair_nfet_l0p5_w2_2d_f8 0 dc {vdd / 2} ac 1
+vb_pair_nfet_l0p5_w2_2d_f8 nb_pair_nfet_l0p5_w2_2d_f8 0 dc {vdd / 2} ac 1
+
+xpair_nfet_l0p5_w2_2d_f16_a na_pair_nfet_l0p5_w2_2d_f16 mid mid mid 0 0 pair_nfet_l0p5_w2_2d_f16
+xpair_nfet_l0p5_w2_2d_f16_b mid nb_pair_nfet_l0p5_w2_2d_f16 mid mid 0 0 pair_nfet_l0p5_w2_2d_f16
+va_pair_nfet_l0p5_w2_2d_f16 na_pair_nfet_l0p5_w2_2d_f16 0 dc {vdd / 2} ac 1
+vb_pair_nfet_l0p5_w2_2d_f16 nb_pair_nfet_l0p5_w2_2d_f16 0 dc {vdd / 2} ac 1
+
+xpair_pfet_l0p35_w1_2d_f4_a na_pair_pfet_l0p35_w1_2d_f4 mid mid mid vdd vdd pair_pfet_l0p35_w1_2d_f4
+xpair_pfet_l0p35_w1_2d_f4_b mid nb_pair_pfet_l0p35_w1_2d_f4 mid mid vdd vdd pair_pfet_l0p35_w1_2d_f4
+va_pair_pfet_l0p35_w1_2d_f4 na_pair_pfet_l0p35_w1_2d_f4 0 dc {vdd / 2} ac 1
+vb_pair_pfet_l0p35_w1_2d_f4 nb_pair_pfet_l0p35_w1_2d_f4 0 dc {vdd / 2} ac 1
+
+xpair_pfet_l0p35_w1_2d_f8_a na_pair_pfet_l0p35_w1_2d_f8 mid mid mid vdd vdd pair_pfet_l0p35_w1_2d_f8
+xpair_pfet_l0p35_w1_2d_f8_b mid nb_pair_pfet_l0p35_w1_2d_f8 mid mid vdd vdd pair_pfet_l0p35_w1_2d_f8
+va_pair_pfet_l0p35_w1_2d_f8 na_pair_pfet_l0p35_w1_2d_f8 0 dc {vdd / 2} ac 1
+vb_pair_pfet_l0p35_w1_2d_f8 nb_pair_pfet_l0p35_w1_2d_f8 0 dc {vdd / 2} ac 1
+
+xpair_pfet_l0p35_w1_2d_f16_a na_pair_pfet_l0p35_w1_2d_f16 mid mid mid vdd vdd pair_pfet_l0p35_w1_2d_f16
+xpair_pfet_l0p35_w1_2d_f16_b mid nb_pair_pfet_l0p35_w1_2d_f16 mid mid vdd vdd pair_pfet_l0p35_w1_2d_f16
+va_pair_pfet_l0p35_w1_2d_f16 na_pair_pfet_l0p35_w1_2d_f16 0 dc {vdd / 2} ac 1
+vb_pair_pfet_l0p35_w1_2d_f16 nb_pair_pfet_l0p35_w1_2d_f16 0 dc {vdd / 2} ac 1
+
+xpair_pfet_l0p35_w2_2d_f4_a na_pair_pfet_l0p35_w2_2d_f4 mid mid mid vdd vdd pair_pfet_l0p35_w2_2d_f4
+xpair_pfet_l0p35_w2_2d_f4_b mid nb_pair_pfet_l0p35_w2_2d_f4 mid mid vdd vdd pair_pfet_l0p35_w2_2d_f4
+va_pair_pfet_l0p35_w2_2d_f4 na_pair_pfet_l0p35_w2_2d_f4 0 dc {vdd / 2} ac 1
+vb_pair_pfet_l0p35_w2_2d_f4 nb_pair_pfet_l0p35_w2_2d_f4 0 dc {vdd / 2} ac 1
+
+xpair_pfet_l0p35_w2_2d_f8_a na_pair_pfet_l0p35_w2_2d_f8 mid mid mid vdd vdd pair_pfet_l0p35_w2_2d_f8
+xpair_pfet_l0p35_w2_2d_f8_b mid nb_pair_pfet_l0p35_w2_2d_f8 mid mid vdd vdd pair_pfet_l0p35_w2_2d_f8
+va_pair_pfet_l0p35_w2_2d_f8 na_pair_pfet_l0p35_w2_2d_f8 0 dc {vdd / 2} ac 1
+vb_pair_pfet_l0p35_w2_2d_f8 nb_pair_pfet_l0p35_w2_2d_f8 0 dc {vdd / 2} ac 1
+
+xpair_pfet_l0p35_w2_2d_f16_a na_pair_pfet_l0p35_w2_2d_f16 mid mid mid vdd vdd pair_pfet_l0p35_w2_2d_f16
+xpair_pfet_l0p35_w2_2d_f16_b mid nb_pair_pfet_l0p35_w2_2d_f16 mid mid vdd vdd pair_pfet_l0p35_w2_2d_f16
+va_pair_pfet_l0p35_w2_2d_f16 na_pair_pfet_l0p35_w2_2d_f16 0 dc {vdd / 2} ac 1
+vb_pair_pfet_l0p35_w2_2d_f16 nb_pair_pfet_l0p35_w2_2d_f16 0 dc {vdd / 2} ac 1
 * latch pairs: q against qb
 xlatch_pair_2_a na_latch_pair_2 mid 0 0 latch_pair_2
 xlatch_pair_2_b mid nb_latch_pair_2 0 0 latch_pair_2
@@ -65,7 +155,11 @@ ac lin 1 10meg 10meg
 
 * capacitance from the imaginary part of each source current
 let omega = 2 * pi * 10e6
-foreach cell pair_nfet_abba pair_nfet_abab pair_pfet_2d latch_pair_2 latch_pair_4 latch_pair_8 resistor_pair_2 resistor_pair_4 resistor_pair_8
+foreach cell pair_nfet_abba pair_nfet_abab pair_pfet_2d
++ pair_nfet_l0p15_w1_2d_f4 pair_nfet_l0p15_w1_2d_f8 pair_nfet_l0p15_w1_2d_f16 pair_nfet_l0p15_w2_2d_f4 pair_nfet_l0p15_w2_2d_f8 pair_nfet_l0p15_w2_2d_f16
++ pair_nfet_l0p5_w1_2d_f4 pair_nfet_l0p5_w1_2d_f8 pair_nfet_l0p5_w1_2d_f16 pair_nfet_l0p5_w2_2d_f4 pair_nfet_l0p5_w2_2d_f8 pair_nfet_l0p5_w2_2d_f16
++ pair_pfet_l0p35_w1_2d_f4 pair_pfet_l0p35_w1_2d_f8 pair_pfet_l0p35_w1_2d_f16 pair_pfet_l0p35_w2_2d_f4 pair_pfet_l0p35_w2_2d_f8 pair_pfet_l0p35_w2_2d_f16
++ latch_pair_2 latch_pair_4 latch_pair_8 resistor_pair_2 resistor_pair_4 resistor_pair_8
   let ca = -imag(i(va_$cell)) / omega * 1e15
   let cb = -imag(i(vb_$cell)) / omega * 1e15
   let mismatch = abs(ca - cb) / ((ca + cb) / 2) * 100

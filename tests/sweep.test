@@ -165,6 +165,33 @@ proc sweep_gaps {sets} {
     return $gaps
 }
 
+# Read the cells a bench places, from their first instance
+proc bench_cells {path} {
+    if {![file isfile $path]} {
+        error "no bench $path"
+    }
+    set cells {}
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^x(\S+)_a } $line -> cell]} {
+            lappend cells $cell
+        }
+    }
+    return $cells
+}
+
+# List the two-row pairs a bench leaves out
+proc unmeasured {sets cells} {
+    set missing {}
+    dict for {name entry} $sets {
+        set params [dict get $entry params]
+        if {[dict get $entry tiler] eq "pair" && [dict exists $params pattern]
+            && [dict get $params pattern] eq "2d" && $name ni $cells} {
+            lappend missing $name
+        }
+    }
+    return $missing
+}
+
 set sweep [sweep_parameters]
 set primitives [primitive_parameters]
 
@@ -201,6 +228,19 @@ test sweep-riser-sets {the four two-row sets that failed DRC are in the sweep} -
         expr {$want in $keys ? [continue] : $want}
     }
 } -result {}
+
+test sweep-balance {every two-row pair of the sweep is in the balance bench} -body {
+    unmeasured $sweep [bench_cells benches/balance.sp]
+} -result {}
+
+test sweep-balance-gap {a two-row pair left out of the bench is listed} -body {
+    set cells [bench_cells benches/balance.sp]
+    unmeasured $sweep [lsearch -all -inline -not -exact $cells pair_pfet_l0p35_w1_2d_f8]
+} -result pair_pfet_l0p35_w1_2d_f8
+
+test sweep-balance-missing {a missing bench is an error} -body {
+    bench_cells benches/no_such.sp
+} -returnCodes error -match glob -result {no bench*}
 
 # Take a set out or change it
 test sweep-gap-1 {a sweep without the smallest two-row pfet pair has a gap} -body {

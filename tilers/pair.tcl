@@ -298,48 +298,34 @@ proc pair::pad_fits {boxes rows net x shift} {
     return 1
 }
 
-# Find the riser spot nearest a target
-# At the short finger pitch no x inside a narrow row clears the via1 pads of
-# the next track, so a drain pad may also shift off its track, away from the
-# source track, and any pad may move past the row's end.
-proc pair::riser_spot {boxes rows net target away placed} {
-    set pitch [riser_pitch]
-    set span [expr {[dict get [lindex $rows 0] last] - [dict get [lindex $rows 0] first]}]
-    set reach [expr {int(ceil($span / 0.05)) + 40}]
-    for {set move 0} {$move <= $reach} {incr move} {
-        foreach sign {1 -1} {
-            set x [grid::snap [expr {$target + $sign * $move * 0.05}]]
-            set spaced 1
-            foreach other $placed {
-                if {abs($x - [lindex $other 0]) < $pitch - 1e-6} {
-                    set spaced 0
-                }
-            }
-            if {!$spaced} {
-                continue
-            }
-            foreach shift [expr {$away ? {0 0.05 0.1} : {0}}] {
-                if {[pad_fits $boxes $rows $net $x [expr {$away * $shift}]]} {
-                    return [list $x [expr {$away * $shift}]]
-                }
-            }
-        }
-    }
-    error "pair: no place for the $net riser that keeps the metal2 and metal3 spacing"
-}
-
-# Place the track risers from the quarters of the row
+# Place the track risers, mirrored about the middle
+# The drains of a two-row centroid are mirror images about the middle of the
+# row, so the drain risers stand at mirrored x with mirrored pad shifts to
+# load both drains alike. At the short finger pitch no x near a narrow row's
+# middle clears the via1 pads of the next track, so a drain pad may shift off
+# its track, away from the source track.
 proc pair::track_risers {lower upper} {
     set rows [list $lower $upper]
     set boxes [obstacles $rows]
+    set pitch [riser_pitch]
     set first [dict get $lower first]
-    set step [expr {([dict get $lower last] - $first) / 4.0}]
-    set placed {}
-    foreach net {da s db} slot {1 2 3} away {-1 0 1} {
-        set target [grid::snap [expr {$first + $slot * $step}]]
-        dict set placed $net [riser_spot $boxes $rows $net $target $away [dict values $placed]]
+    set last [dict get $lower last]
+    set middle [grid::snap [expr {($first + $last) / 2.0}]]
+    if {![pad_fits $boxes $rows s $middle 0]} {
+        error "pair: the source riser's pad in the middle of the row is too close to another net"
     }
-    return $placed
+    set start [grid::up [expr {max(($last - $first) / 4.0, $pitch)}]]
+    for {set move 0} {$move <= 100} {incr move} {
+        set offset [expr {$start + $move * 0.05}]
+        foreach shift {0 0.05 0.1} {
+            set left [grid::snap [expr {$middle - $offset}]]
+            set right [grid::snap [expr {$middle + $offset}]]
+            if {[pad_fits $boxes $rows da $left [expr {-$shift}]] && [pad_fits $boxes $rows db $right $shift]} {
+                return [dict create da [list $left [expr {-$shift}]] s [list $middle 0] db [list $right $shift]]
+            }
+        }
+    }
+    error "pair: no mirrored place for the drain risers that keeps the metal2 spacing"
 }
 
 # Join two rows with metal3 risers

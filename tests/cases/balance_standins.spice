@@ -13,6 +13,78 @@ cdb db 0 {cb_abab}
 cda da 0 3.03f
 cdb db 0 3.0f
 .ends
+.subckt pair_nfet_l0p15_w1_2d_f4 da db ga gb s vss
+cda da 0 6f
+cdb db 0 6f
+.ends
+.subckt pair_nfet_l0p15_w1_2d_f8 da db ga gb s vss
+cda da 0 6f
+cdb db 0 6f
+.ends
+.subckt pair_nfet_l0p15_w1_2d_f16 da db ga gb s vss
+cda da 0 6f
+cdb db 0 6f
+.ends
+.subckt pair_nfet_l0p15_w2_2d_f4 da db ga gb s vss
+cda da 0 6f
+cdb db 0 6f
+.ends
+.subckt pair_nfet_l0p15_w2_2d_f8 da db ga gb s vss
+cda da 0 6f
+cdb db 0 6f
+.ends
+.subckt pair_nfet_l0p15_w2_2d_f16 da db ga gb s vss
+cda da 0 6f
+cdb db 0 6f
+.ends
+.subckt pair_nfet_l0p5_w1_2d_f4 da db ga gb s vss
+cda da 0 6f
+cdb db 0 6f
+.ends
+.subckt pair_nfet_l0p5_w1_2d_f8 da db ga gb s vss
+cda da 0 6f
+cdb db 0 6f
+.ends
+.subckt pair_nfet_l0p5_w1_2d_f16 da db ga gb s vss
+cda da 0 6f
+cdb db 0 6f
+.ends
+.subckt pair_nfet_l0p5_w2_2d_f4 da db ga gb s vss
+cda da 0 6f
+cdb db 0 6f
+.ends
+.subckt pair_nfet_l0p5_w2_2d_f8 da db ga gb s vss
+cda da 0 6f
+cdb db 0 6f
+.ends
+.subckt pair_nfet_l0p5_w2_2d_f16 da db ga gb s vss
+cda da 0 6f
+cdb db 0 6f
+.ends
+.subckt pair_pfet_l0p35_w1_2d_f4 da db ga gb s vdd
+cda da 0 6f
+cdb db 0 6f
+.ends
+.subckt pair_pfet_l0p35_w1_2d_f8 da db ga gb s vdd
+cda da 0 6f
+cdb db 0 6f
+.ends
+.subckt pair_pfet_l0p35_w1_2d_f16 da db ga gb s vdd
+cda da 0 6f
+cdb db 0 6f
+.ends
+.subckt pair_pfet_l0p35_w2_2d_f4 da db ga gb s vdd
+cda da 0 6f
+cdb db 0 6f
+.ends
+.subckt pair_pfet_l0p35_w2_2d_f8 da db ga gb s vdd
+cda da 0 6f
+cdb db 0 6f
+.ends
+.subckt pair_pfet_l0p35_w2_2d_f16 da db ga gb s vdd
+cda da 0 6f
+cdb db 0 6f
+.ends
 .subckt latch_pair_2 q qb s vss
 cq q 0 5f
 cqb qb 0 5f

@@ -88,7 +88,7 @@ The `pair` tiler places two matched devices from nfet_01v8_lvt or pfet_01v8_lvt 
 
 A unit is two fingers that share a drain, so every row starts and ends on the common source. The dummies at the row ends then load the source and not one of the matched drains.
 
-The two rows of a 2d pair are joined by five metal3 risers, one for each drain track, the source track and the two gate straps. The track risers start at the quarters of the row and are moved along x until each via2 pad keeps 0.14 um of metal2 spacing from the via1 pads, tracks and gate stubs of other nets in both rows, and each riser keeps 0.65 um centre spacing from the others. At the 0.48 um finger pitch of an L 0.15 um nfet of W 1 um, no x inside the row clears the via1 pads of the next track. There a drain riser's pad is shifted off its track, away from the source track, and the source riser lands just past the end of the row. The gate risers are placed outside the track risers.
+The two rows of a 2d pair are joined by five metal3 risers, one for each drain track, the source track and the two gate straps. The source riser stands in the middle of the row. The drains of the two rows are mirror images of each other about that middle, so the drain risers are placed at mirrored x, starting a quarter of the row out, and moved outward until each via2 pad keeps 0.14 um of metal2 spacing from the via1 pads, tracks and gate stubs of other nets in both rows and 0.65 um of centre spacing from the source riser. At the 0.5 um finger pitch of an L 0.15 um nfet of W 1 um, no x near the middle of a 4-finger row clears the via1 pads on the source track. There both drain pads are shifted 0.05 um off their tracks, away from the source track. The gate risers are placed outside the track risers.
 
 Every row has a dummy finger at both ends, with its gate, outer side and body on the rail. Tap rows lie above and below every row of fingers, substrate taps on vss for an nfet pair and n-well taps on vdd for a pfet pair. A pair is tagged sensitive through the parameter `sensitive`, which is on by default because pairs serve as clock and converter input pairs.
 
@@ -151,7 +151,7 @@ sweep/sets.tcl tiles every tiler over its discrete parameters, and signoff/primi
 | resistor_pair | 3 | 1, 2 and 16 segments of res_high_po_0p69 |
 | ptap_ring | 3 | 0.5 x 0.5 um (the smallest), 5 x 2 um and 20 x 20 um |
 
-tests/sweep.test requires every set to be listed in the sign-off and built, and it derives the combinations that the sweep must cover from the leaf cells and the tilers' own parameter checks, so a new leaf size leaves a gap until its sets are added. The centroid and netlist tests run on every set as well. No bench measures the sweep, so the balance of its pairs is not measured.
+tests/sweep.test requires every set to be listed in the sign-off and built, and it derives the combinations that the sweep must cover from the leaf cells and the tilers' own parameter checks, so a new leaf size leaves a gap until its sets are added. The centroid and netlist tests run on every set as well. Of the sweep, only the two-row pairs are measured by the balance bench, because their risers are placed by a search. The other sets are judged for drc, lvs and pex alone. In a run of `signoff sim signoff/primitives.toml balance --corner tt` on 2026-12-20, the worst two-row pair of the sweep was pair_pfet_l0p35_w2_2d_f4 at 0.17 %, which has the same parameters as pair_pfet_2d.
 
 In a run of `taskset -c 0,1 signoff run signoff/primitives.toml` on 2026-12-20, all 129 cells passed drc and pex, and all but the six rings passed lvs. The rings fail lvs for the reason given under Specification and sign-off. The run took 152 s on two cores.
 
@@ -161,7 +161,7 @@ The testbenches in benches/ are plain ngspice decks. They instantiate the tiled 
 
 | Bench | Cells | Prints |
 |---|---|---|
-| balance.sp | Every pair, latch pair and resistor pair | c_a_ff and c_b_ff, the capacitance of each matched net to everything else, and mismatch_pct = abs(c_a - c_b) / mean x 100, once a pair |
+| balance.sp | Every pair, latch pair and resistor pair of primitives/, and the 18 two-row pairs of the sweep | c_a_ff and c_b_ff, the capacitance of each matched net to everything else, and mismatch_pct = abs(c_a - c_b) / mean x 100, once a pair |
 | mirror.sp | Every mirror | error_1to1_pct and its likes, the output over input current against the nominal ratio at equal VDS, and ratio_error_pct, the one furthest from zero |
 
 The balance bench measures at 10 MHz with every device in saturation. A resistor is driven at one end with its other end open, so the whole resistor counts. The mirror bench feeds each input 5 uA for each um of input width. Because the mismatch statistic takes one value a sample, ratio_error_pct is the error of the mirror furthest off in that sample, and the error of each mirror is printed beside it.
