@@ -315,8 +315,7 @@ proc pair::track_risers {lower upper} {
         error "pair: the source riser's pad in the middle of the row is too close to another net"
     }
     set start [grid::up [expr {max(($last - $first) / 4.0, $pitch)}]]
-    for {set move 0} {$move <= 100} {incr move} {
-        set offset [expr {$start + $move * 0.05}]
+    for {set offset $start} {$offset <= $middle - $first + 1e-6} {set offset [expr {$offset + 0.05}]} {
         foreach shift {0 0.05 0.1} {
             set left [grid::snap [expr {$middle - $offset}]]
             set right [grid::snap [expr {$middle + $offset}]]
@@ -325,25 +324,16 @@ proc pair::track_risers {lower upper} {
             }
         }
     }
-    error "pair: no mirrored place for the drain risers that keeps the metal2 spacing"
+    error "pair: no mirrored place inside the row for the drain risers that keeps the metal2 spacing"
 }
 
 # Join two rows with metal3 risers
 proc pair::join_rows {lower upper} {
     set placed [track_risers $lower $upper]
-    set half [expr {[grid::frame track_line] / 2.0}]
     set xs {}
     dict for {net spot} $placed {
         lassign $spot x shift
         lappend xs $x
-        foreach row [list $lower $upper] {
-            # carry the track out to a pad past its ends
-            set y [dict get $row tracks $net]
-            set inside [expr {min(max($x, [dict get $row first]), [dict get $row last])}]
-            if {abs($x - $inside) > 1e-6} {
-                grid::paint metal2 [expr {min($x, $inside)}] [expr {$y - $half}] [expr {max($x, $inside)}] [expr {$y + $half}]
-            }
-        }
         riser $net $x [expr {[dict get $lower tracks $net] + $shift}] [expr {[dict get $upper tracks $net] + $shift}]
     }
 
