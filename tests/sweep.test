@@ -63,7 +63,7 @@ proc set_keys {sets tiler keys} {
             continue
         }
         set params [dict merge [set ${tiler}::defaults] [dict get $entry params]]
-        lappend found [lmap key $keys { format %s [dict get $params $key] }]
+        lappend found [lmap key $keys { dict get $params $key }]
     }
     return $found
 }
