@@ -10,6 +10,15 @@ namespace eval leaf {
         {pfet 1 0.35}
         {pfet 2 0.35}
     }
+
+    # narrow fingers for the chain's taper, drawn without dummies
+    variable narrow {
+        {nfet 0.5 0.15}
+        {pfet 0.5 0.35}
+    }
+
+    # decap unit: an nfet of W 2 um and L 1 um
+    variable decap {2 1}
 }
 
 # Bottom edges of contacts of one size, centred in a span
@@ -208,6 +217,72 @@ proc leaf::resistor {kind} {
     return $name
 }
 
+# Decap unit: an nfet between a p-tap rail on vss and a metal1 rail on vdd
+# The contact columns stand 0.1 um inside both edges and their metal1 runs out
+# to the edges, so units abut into a row with shared diffusion and merged
+# columns while every contact keeps its spacing across the joint.
+proc leaf::decap {width length} {
+    set name [grid::decap_name $width $length]
+    set licon [grid::rule licon]
+    set gap [grid::rule licon_gate]
+    set inset [grid::frame decap_inset]
+    set tap_height [grid::frame tap_height]
+    set frame [grid::decap_frame $width $length]
+    set cell_width [dict get $frame width]
+    set height [dict get $frame height]
+    set bottom [dict get $frame bottom]
+    set top [dict get $frame top]
+    set rail_bottom [dict get $frame rail]
+    set contact_bottom [expr {$top + [grid::frame strap_licon]}]
+    set contact_top [expr {$contact_bottom + $licon}]
+    grid::start $name
+
+    # p-tap rail on vss
+    set y [expr {($tap_height - $licon) / 2.0}]
+    grid::paint psd 0 0.18 $cell_width [expr {$tap_height - 0.18}]
+    grid::paint locali 0 $y $cell_width [expr {$y + $licon}]
+    grid::paint metal1 0 0 $cell_width $tap_height
+    foreach edge [row_of $inset [expr {$cell_width - $inset}] $licon [grid::rule licon_space]] {
+        grid::paint psc $edge $y [expr {$edge + $licon}] [expr {$y + $licon}]
+    }
+    foreach edge [row_of $inset [expr {$cell_width - $inset}] $licon [grid::rule mcon_space]] {
+        grid::paint mcon $edge $y [expr {$edge + $licon}] [expr {$y + $licon}]
+    }
+
+    # diffusion and both source columns, metal1 down to the rail
+    grid::paint ndiff 0 $bottom $cell_width $top
+    set column_top [expr {$top + [grid::frame column_overhang]}]
+    foreach x [list $inset [expr {$cell_width - $inset - $licon}]] {
+        column nfet $x $bottom $top $tap_height $column_top
+    }
+    grid::paint metal1 0 $tap_height [expr {$inset + $licon + [grid::rule m1_mcon]}] $column_top
+    grid::paint metal1 [expr {$cell_width - $inset - $licon - [grid::rule m1_mcon]}] $tap_height $cell_width $column_top
+
+    # gate with a row of contacts under the vdd rail
+    set left [expr {$inset + $licon + $gap}]
+    set right [expr {$left + $length}]
+    set end [grid::rule poly_licon_end]
+    grid::paint poly $left [expr {$bottom - [grid::rule poly_ext]}] $right [expr {$contact_top + $end}]
+    grid::paint nfetlvt $left $bottom $right $top
+    set side [grid::rule poly_licon]
+    foreach edge [row_of [expr {$left + $side}] [expr {$right - $side}] $licon [grid::rule licon_space]] {
+        grid::paint polycont $edge $contact_bottom [expr {$edge + $licon}] $contact_top
+    }
+    set li_left [expr {$left + $side - [grid::rule li_licon_end]}]
+    set li_right [expr {$right - $side + [grid::rule li_licon_end]}]
+    grid::paint locali $li_left $contact_bottom $li_right $contact_top
+    foreach edge [row_of $li_left $li_right $licon [grid::rule mcon_space]] {
+        grid::paint mcon $edge $contact_bottom [expr {$edge + $licon}] $contact_top
+    }
+
+    # metal1 rail on vdd
+    grid::paint metal1 0 $rail_bottom $cell_width $height
+    grid::port vss 2 [expr {$cell_width / 2.0}] [expr {$tap_height / 2.0}]
+    grid::port vdd 1 [expr {$cell_width / 2.0}] [expr {($rail_bottom + $height) / 2.0}]
+    tag decap
+    return $name
+}
+
 # Via stacks, centred on the origin
 proc leaf::vias {} {
     grid::start via_li_m1
@@ -242,6 +317,13 @@ proc leaf::draw_all {folder} {
             lappend names [end $kind $width]
         }
     }
+    variable narrow
+    foreach family $narrow {
+        lassign $family kind width length
+        lappend names [finger $kind $width $length] [end $kind $width]
+    }
+    variable decap
+    lappend names [decap {*}$decap]
     lappend names [tap substrate_tap psd psc {}] [tap nwell_tap nsd nsc nwell] [corner]
     lappend names [resistor 0p69]
     lappend names {*}[vias]

@@ -62,6 +62,10 @@ proc frame {name} {
     if {[regexp {^(nfet|pfet)_end_w([0-9p]+)$} $name -> kind width]} {
         return [list [grid::frame end_width] [grid::cell_height [string map {p .} $width]]]
     }
+    if {[regexp {^decap_nfet_w([0-9p]+)_l([0-9p]+)$} $name -> width length]} {
+        set decap [grid::decap_frame [string map {p .} $width] [string map {p .} $length]]
+        return [list [dict get $decap width] [dict get $decap height]]
+    }
     if {[regexp {^resistor_w([0-9p]+)_l[0-9p]+$} $name -> kind]} {
         return [list [grid::resistor $kind pitch] [grid::resistor_height $kind]]
     }
@@ -115,5 +119,19 @@ test leaf-families {nfet fingers in two widths and a pfet finger at L 0.35 um} -
     set nfet_widths [lsort -unique [lmap name $names { if {![regexp {^nfet_finger_w([0-9p]+)_} $name -> width]} continue; set width }]]
     list [expr {[llength $nfet_widths] >= 2}] [expr {[lsearch -glob $names pfet_finger_*_l0p35] >= 0}]
 } -result {1 1}
+
+# Hand value: 2 x (0.1 + 0.17 + 0.055) + 1 = 1.65 um across, so units abut
+# at the same pitch as the frame
+test leaf-decap {the decap unit is 1.65 um across and has its own schematic} -body {
+    set decap [grid::decap_frame 2 1]
+    set schematic [read_text cells/decap_nfet_w2_l1.spice]
+    list [dict get $decap width] [regexp {\nXM0 vss vdd vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1\n} $schematic]
+} -result {1.650 1}
+
+test leaf-narrow {the 0.5 um fingers have end cells and no dummies} -body {
+    lmap name {nfet_finger_w0p5_l0p15 nfet_end_w0p5 nfet_dummy_w0p5_l0p15 pfet_finger_w0p5_l0p35 pfet_end_w0p5 pfet_dummy_w0p5_l0p35} {
+        file isfile cells/$name.mag
+    }
+} -result {1 1 0 1 1 0}
 
 cleanupTests

@@ -18,7 +18,8 @@ namespace eval grid {
     variable frame [dict create \
         head 0.6 column 0.23 column_overhang 0.025 contact_x 0.03 end_width 0.25 \
         strap_licon 0.235 tap_length 0.5 tap_height 0.6 \
-        dummy_gate_x 0.31 dummy_rail_x 0.06 track_line 0.16]
+        dummy_gate_x 0.31 dummy_rail_x 0.06 track_line 0.16 \
+        decap_inset 0.1 decap_diff 0.7 decap_rail 0.5]
 
     # device kinds
     variable devices [dict create \
@@ -140,6 +141,21 @@ proc grid::dummy_width {length} {
     set diff [expr {[frame dummy_gate_x] + $length + [rule licon_gate] - [frame contact_x]}]
     set padgap [expr {$gate + $pad + [rule poly_space] - [finger_gate $length]}]
     return [up [expr {max($tie, $diff, $padgap)}]]
+}
+
+# Frame of a decap unit and the bottom and top of its diffusion
+proc grid::decap_frame {width length} {
+    set licon [rule licon]
+    set bottom [frame decap_diff]
+    set top [expr {$bottom + $width}]
+    set rail [expr {$top + [frame strap_licon] - [rule m1_mcon]}]
+    set cell_width [up [expr {2 * ([frame decap_inset] + $licon + [rule licon_gate]) + $length}]]
+    set height [up [expr {$rail + [frame decap_rail]}]]
+    return [dict create width $cell_width height $height bottom $bottom top $top rail $rail]
+}
+
+proc grid::decap_name {width length} {
+    return "decap_nfet_w[size_name $width]_l[size_name $length]"
 }
 
 proc grid::cell_height {width} {
