@@ -124,3 +124,14 @@ resistor_pair::build resistor_pair_0p69_s16 resistor 0p69 segments 16
 ptap_ring::build ptap_ring_0p5x0p5 width 0.5 height 0.5
 ptap_ring::build ptap_ring_5x2 width 5 height 2
 ptap_ring::build ptap_ring_20x20 width 20 height 20
+
+# Tile chains: each leaf width at its two smallest counts and at 16 or more, one to six stages
+chain::build chain_s1_w0p5_f1 stages {{0.5 0.5}}
+chain::build chain_s1_w1_f1 stages {{1 1}}
+chain::build chain_s1_w2_f1 stages {{2 2}}
+chain::build chain_s2_f3 stages {{1.5 3} {3 1.5}}
+chain::build chain_s2_f2 stages {{4 2} {2 4}}
+chain::build chain_s1_w0p5_f33 stages {{16.5 16.5}}
+chain::build chain_s1_w1_f17 stages {{17 17}}
+chain::build chain_s1_w2_f16 stages {{32 32}}
+chain::build chain_s6 stages {{0.5 1} {1 2} {2 4} {4 8} {8 16} {16 32}}

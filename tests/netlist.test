@@ -7,6 +7,7 @@ source tilers/latch_pair.tcl
 source tilers/mirror.tcl
 source tilers/resistor_pair.tcl
 source tilers/ptap_ring.tcl
+source tilers/chain.tcl
 
 # Read one subcircuit: ports and devices with their pins, model, and W and L or l
 proc read_subckt {path} {
@@ -185,6 +186,46 @@ dict for {name entry} [dict merge $primitives $sweep] {
                 list $ports [chain_length $devices a1 a2] [chain_length $devices b1 b2] \
                     [llength [lsearch -all -index 1 [lmap device $devices { list x [join [dict get $device pins]] }] "vss vss vss"]]
             } -result [list "a1 a2 b1 b2 vss" $segments $segments 2]
+        }
+        chain {
+            set params [dict merge $chain::defaults $params]
+            set stages [dict get $params stages]
+            set expected {}
+            set input in
+            for {set index 1} {$index <= [llength $stages]} {incr index} {
+                set output [expr {$index == [llength $stages] ? "out" : "n$index"}]
+                lassign [lindex $stages [expr {$index - 1}]] wn wp
+                lappend expected [list $input $output [format %.3f $wn] [format %.3f $wp]]
+                set input $output
+            }
+
+            test netlist-$name-stages "$name: each stage's nfet and pfet widths agree with the parameters" -body {
+                lassign [read_subckt build/spice/$name.spice] ports devices
+                set found {}
+                foreach device $devices {
+                    lassign [dict get $device pins] d g s b
+                    set kind [expr {[dict get $device model] eq [grid::device nfet model] ? "nfet" : "pfet"}]
+                    set rail [grid::device $kind rail]
+                    if {$s ne $rail || $b ne $rail} {
+                        error "[dict get $device name] has source $s and body $b, not $rail"
+                    }
+                    set key [list $g $d]
+                    if {![dict exists $found $key]} {
+                        dict set found $key {nfet 0 pfet 0}
+                    }
+                    dict set found $key $kind [expr {[dict get $found $key $kind] + [dict get $device w]}]
+                }
+                set stages_found [lmap {key widths} $found {
+                    list {*}$key [format %.3f [dict get $widths nfet]] [format %.3f [dict get $widths pfet]]
+                }]
+                puts "  $name: [join [lmap stage $stages_found { join $stage / }] {, }]"
+                list $ports $stages_found
+            } -result [list "in out vdd vss" $expected]
+
+            test netlist-$name-kind "$name: nfets at L 0.15 um and pfets at L 0.35 um" -body {
+                lassign [read_subckt build/spice/$name.spice] ports devices
+                lsort -unique [lmap device $devices { list [dict get $device model] [dict get $device l] }]
+            } -result [list [list [grid::device nfet model] 0.15] [list [grid::device pfet model] 0.35]]
         }
         ptap_ring {
             test netlist-$name-ring "$name: a ring holds no device and one port" -body {

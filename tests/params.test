@@ -21,7 +21,7 @@ proc refusal {name} {
 
 test params-0 {the cases ran in Magic} -body {
     list $status [dict size $refusals]
-} -result {0 35}
+} -result {0 47}
 
 foreach {name pattern} {
     zero_fingers {pair: fingers must be a whole number of at least 1 a device, not '0'}
@@ -59,11 +59,28 @@ foreach {name pattern} {
     resistor_fraction {resistor_pair: segments must be a whole number of at least 1 a side, not '1.5'}
     resistor_kind {resistor_pair: unknown resistor '1p41'*}
     resistor_kit {kit 'nokit' is not drawn here*}
+    pair_half {pair: no leaf cell nfet_dummy_w0p5_l0p15 for a nfet of W 0.5 um and L 0.15 um}
+    chain_none {chain: no stage; give stages as a list of {Wn Wp} in um}
+    chain_one_width {chain: stage 2 gives '1.5'; each stage needs an nfet and a pfet width in um}
+    chain_three_widths {chain: stage 1 gives '0.5 2.5 4'; each stage needs an nfet and a pfet width in um}
+    chain_nfet_narrow {chain: stage 1 nfet width 0.4 um is under the nfet minimum of 0.42 um}
+    chain_pfet_narrow {chain: stage 2 pfet width 0.41 um is under the pfet minimum of 0.42 um}
+    chain_nfet_fraction {chain: stage 1 nfet width 1.6 um is not a whole number of fingers of the leaf widths 0.5, 1, 2 um}
+    chain_pfet_fraction {chain: stage 1 pfet width 4.7 um is not a whole number of fingers of the leaf widths 0.5, 1, 2 um}
+    chain_garbled {chain: stage 1 nfet width must be a positive number of um, not 'one'}
+    chain_unknown {chain: unknown parameter 'length'}
+    chain_kit {kit 'nokit' is not drawn here*}
 } {
     test params-$name "refused: $name" -body {
         refusal $name
     } -match glob -result [list refused $pattern]
 }
+
+# Compared as a string, since the open brace changes how the result is quoted
+test params-chain_unbalanced {refused: chain_unbalanced} -body {
+    lassign [refusal chain_unbalanced] verdict message
+    list $verdict [string equal $message "chain: stages must be a list of \{Wn Wp\} in um, not '\{0.5 2.5'"]
+} -result {refused 1}
 
 test params-nothing-written {no refused call wrote a file} -body {
     fileutil::find $out {file isfile}

@@ -7,6 +7,7 @@ source tilers/latch_pair.tcl
 source tilers/mirror.tcl
 source tilers/resistor_pair.tcl
 source tilers/ptap_ring.tcl
+source tilers/chain.tcl
 
 # Read a configuration's library cells
 proc listed_cells {path} {
@@ -86,7 +87,12 @@ proc sweep_gaps {sets} {
                     if {$tiler eq "latch_pair"} {
                         dict unset params device
                     }
-                    set want [lrange [valid_fingers $tiler $params] 0 1]
+                    # a leaf the tiler refuses at every count needs no set
+                    set valid [valid_fingers $tiler $params]
+                    if {[llength $valid] == 0} {
+                        continue
+                    }
+                    set want [lrange $valid 0 1]
                     set large 0
                     foreach key $have {
                         lassign $key d l w p f
@@ -112,6 +118,10 @@ proc sweep_gaps {sets} {
     foreach device {nfet pfet} {
         foreach leaf [finger_leaves $device] {
             lassign $leaf width length
+            set probe [dict create device $device width $width length $length ratio 1:1]
+            if {[catch {mirror::check probe $probe}]} {
+                continue
+            }
             set large 0
             set want {1:1 1:2 2:1 2:2}
             foreach key $have {
@@ -151,6 +161,51 @@ proc sweep_gaps {sets} {
         if {!$large} {
             lappend gaps "resistor_pair $resistor 8 segments or more"
         }
+    }
+
+    # chains: each leaf width on each side at its two smallest counts and at
+    # 16 or more, and chains of one, two and six stages or more
+    set chains [set_keys $sets chain stages]
+    foreach device {nfet pfet} side {0 1} {
+        set used {}
+        foreach key $chains {
+            foreach stage [lindex $key 0] {
+                lappend used [chain::fingers $device [lindex $stage $side]]
+            }
+        }
+        foreach leaf [chain::leaf_widths $device] {
+            set want {}
+            for {set count 1} {[llength $want] < 2} {incr count} {
+                if {[chain::fingers $device [expr {$count * $leaf}]] eq [list $leaf $count]} {
+                    lappend want $count
+                }
+            }
+            set large 0
+            foreach fingers $used {
+                lassign $fingers width count
+                if {$width == $leaf} {
+                    set want [lsearch -all -inline -not -exact $want $count]
+                    if {$count >= 16} {
+                        set large 1
+                    }
+                }
+            }
+            foreach count $want {
+                lappend gaps "chain $device $count x $leaf um"
+            }
+            if {!$large} {
+                lappend gaps "chain $device 16 or more x $leaf um"
+            }
+        }
+    }
+    set lengths [lmap key $chains { llength [lindex $key 0] }]
+    foreach count {1 2} {
+        if {$count ni $lengths} {
+            lappend gaps "chain stage count $count"
+        }
+    }
+    if {[llength $lengths] == 0 || [tcl::mathfunc::max {*}$lengths] < 6} {
+        lappend gaps "chain stage count 6 or more"
     }
 
     set rings [lsort -unique [set_keys $sets ptap_ring {width height}]]
@@ -271,6 +326,34 @@ test sweep-gap-5 {rings without the smallest have a gap} -body {
 test sweep-gap-6 {one ring besides the smallest is too few} -body {
     sweep_gaps [dict remove $sweep ptap_ring_5x2]
 } -result {{ptap_ring two sizes besides the smallest}}
+
+test sweep-gap-7 {a sweep without its three-finger chain has gaps on both sides} -body {
+    sweep_gaps [dict remove $sweep chain_s2_f3]
+} -result {{chain nfet 3 x 0.5 um} {chain nfet 3 x 1 um} {chain pfet 3 x 0.5 um} {chain pfet 3 x 1 um}}
+
+test sweep-gap-8 {a chain of 15 fingers of 2 um, just under 16, leaves a gap} -body {
+    set changed $sweep
+    dict set changed chain_s1_w2_f16 params {stages {{30 32}}}
+    sweep_gaps $changed
+} -result {{chain nfet 16 or more x 2 um}}
+
+test sweep-gap-9 {a chain of five stages, just under six, leaves a gap} -body {
+    set changed $sweep
+    dict set changed chain_s6 params {stages {{0.5 1} {1 2} {2 4} {4 8} {8 16}}}
+    sweep_gaps $changed
+} -result {{chain stage count 6 or more}}
+
+# The six-stage chain still holds one nfet finger of each width and the
+# largest pfet count of 2 um
+test sweep-gap-10 {a sweep without one-stage chains lacks their counts and one stage} -body {
+    sweep_gaps [dict remove $sweep chain_s1_w0p5_f1 chain_s1_w1_f1 chain_s1_w2_f1 chain_s1_w0p5_f33 chain_s1_w1_f17 chain_s1_w2_f16]
+} -result {{chain nfet 16 or more x 0.5 um} {chain nfet 16 or more x 1 um} {chain nfet 16 or more x 2 um} {chain pfet 1 x 0.5 um} {chain pfet 16 or more x 0.5 um} {chain pfet 16 or more x 1 um} {chain stage count 1}}
+
+# Hand value: a 0.5 um pair has no dummy leaf, so the pair tiler refuses it at every count
+test sweep-refused-leaf {a leaf width the pair tiler refuses needs no pair set} -body {
+    list [valid_fingers pair {device nfet width 0.5 length 0.15 pattern abab}] \
+        [lsearch -all -inline -glob [sweep_gaps $sweep] "pair * W 0.5 *"]
+} -result {{} {}}
 
 # Refuse broken inputs
 test sweep-missing-config {a missing configuration is an error} -body {

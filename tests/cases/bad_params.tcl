@@ -37,6 +37,18 @@ set cases [list \
     resistor_fraction {resistor_pair::build bad_resistor segments 1.5} \
     resistor_kind {resistor_pair::build bad_resistor resistor 1p41} \
     resistor_kit {resistor_pair::build bad_resistor kit nokit} \
+    pair_half {pair::build bad_half device nfet pattern abab fingers 2 width 0.5} \
+    chain_none {chain::build bad_chain stages {}} \
+    chain_one_width {chain::build bad_chain stages {{0.5 2.5} {1.5}}} \
+    chain_three_widths {chain::build bad_chain stages {{0.5 2.5 4}}} \
+    chain_nfet_narrow {chain::build bad_chain stages {{0.4 2}}} \
+    chain_pfet_narrow {chain::build bad_chain stages {{1 2} {2 0.41}}} \
+    chain_nfet_fraction {chain::build bad_chain stages {{1.6 4.5}}} \
+    chain_pfet_fraction {chain::build bad_chain stages {{1 4.7}}} \
+    chain_garbled {chain::build bad_chain stages {{one 2}}} \
+    chain_unbalanced {chain::build bad_chain stages "\{0.5 2.5"} \
+    chain_unknown {chain::build bad_chain length 0.5} \
+    chain_kit {chain::build bad_chain kit nokit} \
 ]
 
 # Try each call, writing into the scratch folder
