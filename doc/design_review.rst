@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below carries forward the ten findings of "Design review of the first plan", with the failing case, its severity, the fix that the arutile architecture now holds, and the test or run that covers it. So far the leaf cells, the pair, latch pair, mirror, resistor pair and p-tap ring tilers, the centroid test with its planted fault, and the balance and mirror testbenches are built. None of these covers a finding, because the findings concern the sizing script, the lo bench, the tap ring check, the block layout and the CI time. Each row therefore names the check that will cover it and says that it is not built yet.
+The table below carries forward the ten findings of "Design review of the first plan", with the failing case, its severity, the fix that the arutile architecture now holds, and the test or run that covers it. So far the leaf cells, the pair, latch pair, mirror, resistor pair, p-tap ring and inverter chain tilers, the centroid test with its planted fault, and the balance, mirror and chain testbenches are built. The chain bench covers finding 10 for the driver alone. The other findings concern the sizing script, the lo bench, the tap ring check, the block layout and the CI time, so each of those rows names the check that will cover it and says that it is not built yet.
 
 Findings of the first plan
 --------------------------
@@ -64,7 +64,7 @@ Findings of the first plan
      - The first driver taper at sf, -40 C, 1.14 V with 30 fF of output wiring rises in 141 ps, only 9 ps inside the limit.
      - May fail rise_time after extraction
      - Size the last two stages at that point with extracted wiring and keep 30 ps of margin.
-     - The chain_rise row of the primitive sign-off and the rise_time row of the block sign-off. Not built yet.
+     - The chain bench prints the rise and fall of chain_4, extracted, with 30 fF of wiring added to the 150 fF load, at the 20 points of the chain_rise row. At the plan's widths the worst wired rise was 125.2 ps at ss, 85 C, 1.14 V and 122.0 ps at sf, -40 C, 1.14 V. With the last two stages at 8/24 and 16/64 um the worst was 114.1 ps, at ss, 85 C, 1.14 V (``signoff sim signoff/primitives.toml chain``, 2026-12-20). The rise_time row of the block sign-off is not built yet.
 
 Second review of the plan
 -------------------------

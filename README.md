@@ -63,8 +63,10 @@ Every leaf cell is drawn by cells/leaf.tcl with Magic paint commands and no kit 
 | nfet_finger_w1_l0p15, nfet_finger_w2_l0p15 | One nfet_01v8_lvt gate, W 1 or 2 um, L 0.15 um, with its contact column |
 | nfet_finger_w1_l0p5, nfet_finger_w2_l0p5 | The same at L 0.5 um, for mirrors and tails |
 | pfet_finger_w1_l0p35, pfet_finger_w2_l0p35 | One pfet_01v8_lvt gate, L 0.35 um, in n-well |
+| nfet_finger_w0p5_l0p15, pfet_finger_w0p5_l0p35 | Fingers of W 0.5 um for the narrow stages of the chain, which has no dummies, so none are drawn at this width |
 | nfet_dummy_*, pfet_dummy_* | Dummy gate at a row end, tied in li to an outer column on the rail |
 | nfet_end_*, pfet_end_* | The last contact column of a row |
+| decap_nfet_w2_l1 | MOS decap unit: an nfet_01v8_lvt of W 2 um and L 1 um with its gate on vdd, and source, drain and body on vss |
 | substrate_tap, nwell_tap | A p-tap or n-tap stripe with metal1 over the whole cell |
 | ptap_corner | The corner piece of a p-tap ring |
 | resistor_w0p69_l5p2 | One res_high_po_0p69 segment along y, with a contact head and a metal1 pad at each end |
@@ -72,11 +74,13 @@ Every leaf cell is drawn by cells/leaf.tcl with Magic paint commands and no kit 
 
 The resistor body is drawn 5.04 um long, because Magic extracts the model length of a res_high_po as the drawn body plus 0.16 um. Each segment is therefore sky130_fd_pr__res_high_po_0p69 with l=5.2, 2.97 kOhm in an ngspice operating point at tt, 27 C. Its heads are 2.18 um long, just over the 2.16 um that a poly resistor contact needs, so the frame of 1.2 x 9.4 um lies on the placement grid.
 
+The decap unit is 1.65 x 3.45 um. A p-tap stripe under a metal1 rail on vss runs along its bottom, and a metal1 rail on vdd that covers the gate contacts runs along its top. Both contact columns stand 0.1 um inside the cell's sides, and their metal1 runs out to the sides and down into the vss rail. Units placed side by side therefore share diffusion, and their rails and columns merge into one row under a supply strap, while every contact keeps its spacing across the joint. The unit is signed off as a listed cell against its own schematic, cells/decap_nfet_w2_l1.spice. tests/decap.test measures it at 15.5 fF at tt, 27 C and 1.2 V, against 16.65 fF by hand from its gate area and the model's oxide thickness. A row of three abutted units passed drc and lvs in a signoff run while the unit was drawn. That row is not part of the sign-off.
+
 Magic accepts a layer name that it does not know with only a warning. The drawing helper therefore refuses such a name, and the batch launcher (tilers/magic.tcl) fails any run whose log reports one.
 
 ## Primitives
 
-Five tilers are built so far. Each runs inside Magic, refuses bad parameters with a message before it writes anything, and prints its progress as it goes.
+Six tilers are built so far. Each runs inside Magic, refuses bad parameters with a message before it writes anything, and prints its progress as it goes.
 
 The `pair` tiler places two matched devices from nfet_01v8_lvt or pfet_01v8_lvt fingers. It draws three patterns, all built from two-finger units:
 
@@ -100,12 +104,15 @@ The `resistor_pair` tiler draws two matched resistors of series segments, interl
 
 The `ptap_ring` tiler draws a closed p-tap ring around an inner area of the size you give. The size is rounded up to the 0.5 um tap pitch. A ring is never tagged sensitive.
 
+The `chain` tiler draws a tapered chain of inverters from nfet_01v8_lvt fingers at L 0.15 um and pfet_01v8_lvt fingers at L 0.35 um, one stage after another along x. You give the Wn and Wp of each stage in um. Each width is drawn as whole fingers of the widest leaf width that divides it exactly (0.5, 1 or 2 um), and a width that no leaf divides is refused. Each stage has one nfet row and one pfet row, without dummies. The nfet row hangs below a gate line and the pfet row stands upside down above it, 0.1 um higher, so that both gate straps face the line and are joined by a metal1 band. The 0.1 um gap keeps the nitride cuts around the gate contacts of the two rows apart. The straps on the rail side carry no gate, and they are tied to the rails in metal1 together with the source columns. The drains are collected on a metal2 track in each row. A metal2 line beside the stage joins the two tracks and is taken to a via on the next stage's gate band. The vss tap row runs along the bottom and the vdd n-tap row along the top of the whole chain, and the n-well covers the pfet rows and the vdd taps. A chain is not tagged sensitive.
+
 Each tiler is built at three parameter sets, which are kept in primitives/. A parameter set is one call, for example:
 
 ```
 pair::build pair_nfet_abba device nfet pattern abba fingers 4 width 1 length 0.15
 mirror::build mirror_1to4 ratio 1:4 width 2 length 0.5
 ptap_ring::build ptap_ring_small width 6 height 5
+chain::build chain_2 stages {{1 3} {4 12}}
 ```
 
 | Tiler | Parameter | Default | Meaning |
@@ -128,8 +135,10 @@ ptap_ring::build ptap_ring_small width 6 height 5
 | all | kit | sky130A | The only kit the leaf cells are drawn for |
 | all | folder | build | Where mag/ and spice/ are written |
 | ptap_ring | width, height | 5, 5 | Inner size in um, rounded up to the tap pitch |
+| chain | stages | {{0.5 2.5} {1.5 4.5} {6 17} {14 48}} | Wn and Wp of each stage in um, input stage first |
+| chain | sensitive | 0 | Tag for the tap ring check |
 
-All ports are labelled on metal1.
+All ports are labelled on metal1, except the chain's in and out, which are on metal2.
 
 | Tiler | Ports |
 |---|---|
@@ -138,10 +147,13 @@ All ports are labelled on metal1.
 | mirror | in (drain and gate of the input device), out, and the rail |
 | resistor_pair | a1 and a2 at the ends of resistor A, b1 and b2 at those of B, vss |
 | ptap_ring | vss |
+| chain | in (left end), out (right end), vdd, vss |
+
+The three chains in primitives/ have two, three and four stages. chain_4 is the gate driver of the divider. The circuit plan gives it 0.5/2.5, 1.6/4.5, 6/17 and 14/48 um (Wn/Wp). The second nfet is drawn at 1.5 um, the nearest width made of whole fingers, and the last two stages are drawn at 8/24 and 16/64 um for the margin described under Testbenches.
 
 ## Parameter sweep
 
-sweep/sets.tcl tiles every tiler over its discrete parameters, and signoff/primitives.toml lists each set beside the primitives, so every set is judged in drc, lvs and pex on every run. It holds 114 sets.
+sweep/sets.tcl tiles every tiler over its discrete parameters, and signoff/primitives.toml lists each set beside the primitives, so every set is judged in drc, lvs and pex on every run. It holds 123 sets.
 
 | Tiler | Sets | Parameters |
 |---|---|---|
@@ -150,10 +162,11 @@ sweep/sets.tcl tiles every tiler over its discrete parameters, and signoff/primi
 | mirror | 30 | Each device, length and width at ratios 1:1, 1:2, 2:1 and 2:2 (one of each unit order) and at 4:16 |
 | resistor_pair | 3 | 1, 2 and 16 segments of res_high_po_0p69 |
 | ptap_ring | 3 | 0.5 x 0.5 um (the smallest), 5 x 2 um and 20 x 20 um |
+| chain | 9 | On each side, each leaf width at its two smallest finger counts and at 16 or more, and chains of one, two and six stages |
 
-tests/sweep.test requires every set to be listed in the sign-off and built, and it derives the combinations that the sweep must cover from the leaf cells and the tilers' own parameter checks, so a new leaf size leaves a gap until its sets are added. The centroid and netlist tests run on every set as well. Of the sweep, only the two-row pairs are measured by the balance bench, because their risers are placed by a search. The other sets are judged for drc, lvs and pex alone. In a run of `signoff sim signoff/primitives.toml balance --corner tt` on 2026-12-20, the worst two-row pair of the sweep was pair_pfet_l0p35_w2_2d_f4 at 0.17 %, which has the same parameters as pair_pfet_2d.
+tests/sweep.test requires every set to be listed in the sign-off and built, and it derives the combinations that the sweep must cover from the leaf cells and the tilers' own parameter checks, so a new leaf size leaves a gap until its sets are added. A leaf width that a tiler refuses at every count needs no set, as the 0.5 um fingers, which have no dummies, are refused by the pair, latch pair and mirror tilers. Because the chain splits a width into the widest leaf that divides it, a 0.5 or 1 um leaf is only ever used an odd number of times, so its two smallest counts are 1 and 3. The centroid and netlist tests run on every set as well. Of the sweep, only the two-row pairs are measured by the balance bench, because their risers are placed by a search. The other sets are judged for drc, lvs and pex alone. In a run of `signoff sim signoff/primitives.toml balance --corner tt` on 2026-12-20, the worst two-row pair of the sweep was pair_pfet_l0p35_w2_2d_f4 at 0.17 %, which has the same parameters as pair_pfet_2d.
 
-In a run of `taskset -c 0,1 signoff run signoff/primitives.toml` on 2026-12-20, all 129 cells passed drc and pex, and all but the six rings passed lvs. The rings fail lvs for the reason given under Specification and sign-off. The run took 152 s on two cores.
+In a run of `taskset -c 0,1 signoff run signoff/primitives.toml` on 2026-12-20, all 141 tiled cells and the decap unit passed drc and pex, and all but the six rings passed lvs. The rings fail lvs for the reason given under Specification and sign-off. The run took 313 s on two cores, of which drc, lvs and pex took 192 s and the benches 77 s.
 
 ## Testbenches
 
@@ -163,17 +176,34 @@ The testbenches in benches/ are plain ngspice decks. They instantiate the tiled 
 |---|---|---|
 | balance.sp | Every pair, latch pair and resistor pair of primitives/, and the 18 two-row pairs of the sweep | c_a_ff and c_b_ff, the capacitance of each matched net to everything else, and mismatch_pct = abs(c_a - c_b) / mean x 100, once a pair |
 | mirror.sp | Every mirror | error_1to1_pct and its likes, the output over input current against the nominal ratio at equal VDS, and ratio_error_pct, the one furthest from zero |
+| chain.sp | chain_4, twice | rise_ps and fall_ps, the 20 to 80 % rise and 80 to 20 % fall at the output into cload, and rise_wired_ps and fall_wired_ps into cload and 30 fF of output wiring |
 
 The balance bench measures at 10 MHz with every device in saturation. A resistor is driven at one end with its other end open, so the whole resistor counts. The mirror bench feeds each input 5 uA for each um of input width. Because the mismatch statistic takes one value a sample, ratio_error_pct is the error of the mirror furthest off in that sample, and the error of each mirror is printed beside it.
+
+The chain bench drives both chains from one pulse at 672 MHz with 50 ps edges and runs three periods. It measures the second rising and second falling edge, counted from the start. The chain's delay moves by up to half a period over the corners, so a measurement that starts at a fixed time can begin inside an edge. The bench also writes the three waveforms to chain.data in its run folder.
+
+In a run of `signoff sim signoff/primitives.toml chain` on 2026-12-20 (extracted, 20 points: five corners at -40 and 85 C and 1.14 and 1.26 V, cload 150 fF), the results were as follows.
+
+| Figure | Worst | Where | Limit |
+|---|---|---|---|
+| rise_ps | 105.0 ps | ss, 85 C, 1.14 V | 150 ps (chain_rise) |
+| fall_ps | 96.6 ps | fs, 85 C, 1.14 V | 150 ps (chain_fall) |
+| rise_wired_ps | 114.1 ps | ss, 85 C, 1.14 V | none; 120 ps keeps 30 ps of margin |
+| fall_wired_ps | 105.3 ps | fs, 85 C, 1.14 V | none; 120 ps keeps 30 ps of margin |
+
+The plan's widths, tiled and run the same way, gave a worst rise of 114.2 ps, and 125.2 ps with the wiring at ss, 85 C, 1.14 V (122.0 ps at sf, -40 C, 1.14 V). That left 5 ps too little margin, so the third stage of chain_4 is drawn at 8/24 um and the fourth at 16/64 um. The worst point moved from sf at -40 C in the circuit plan's study to ss and fs at 85 C in these runs.
 
 You can run one bench while you design:
 
 ```
 signoff sim signoff/primitives.toml balance --corner tt
 signoff sim signoff/primitives.toml mirror --corner tt --samples 0
+signoff sim signoff/primitives.toml chain --corner tt
 ```
 
-tests/bench.test runs both decks on stand-in cells of known ideal value, and tests/extracted.test compares their readings at tt with hand values: the drain capacitance of pair_nfet_abba from its diffusion area, perimeters and overlap with the kit's junction coefficients plus the wiring that Magic extracts, and the ratio of each mirror without mismatch with its width ratio. Because the sign-off's LVS does not compare resistor bodies, the same test also extracts each resistor pair and holds the length of every segment to the schematic's l=5.2.
+tests/chain.test runs the chain bench on a stand-in chain of two switches and resistors, whose edges are R C ln 4 by hand, with a rise just past the 150 ps limit and with rise and fall unequal in both orders. It then runs the bench on the schematic of chain_4 at tt and measures the same edges again from chain.data by linear interpolation, which must agree with the printed figures within 1 ps. A 10 to 90 % window differs by over 1 ps on the stand-in, and the rise and fall of the real chain differ by over 2 ps, so a wrong window or a swapped edge would show.
+
+tests/bench.test runs the balance and mirror decks on stand-in cells of known ideal value, and tests/extracted.test compares their readings at tt with hand values: the drain capacitance of pair_nfet_abba from its diffusion area, perimeters and overlap with the kit's junction coefficients plus the wiring that Magic extracts, and the ratio of each mirror without mismatch with its width ratio. Because the sign-off's LVS does not compare resistor bodies, the same test also extracts each resistor pair and holds the length of every segment to the schematic's l=5.2.
 
 ## Specification and sign-off
 
