@@ -13,8 +13,7 @@ vin in 0 pulse(0 {vdd} 0 50p 50p {period / 2 - 50p} {period})
 xchain in out vdd 0 chain_4
 cload out 0 {cload}
 
-* Load a second chain on the same input with cload and its output wiring
-* The 30 fF of wiring is finding 10 of the design review.
+* Load a second chain on the same input with cload and 30 fF of output wiring
 xchain_wired in out_wired vdd 0 chain_4
 cwired out_wired 0 {cload + 30f}
 

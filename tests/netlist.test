@@ -222,6 +222,10 @@ dict for {name entry} [dict merge $primitives $sweep] {
                 list $ports $stages_found
             } -result [list "in out vdd vss" $expected]
 
+            test netlist-$name-tag "$name: the layout is not tagged sensitive" -body {
+                regexp -all -inline {(?n)^string sensitive .*$} [read_text build/mag/$name.mag]
+            } -result {{string sensitive 0}}
+
             test netlist-$name-kind "$name: nfets at L 0.15 um and pfets at L 0.35 um" -body {
                 lassign [read_subckt build/spice/$name.spice] ports devices
                 lsort -unique [lmap device $devices { list [dict get $device model] [dict get $device l] }]
