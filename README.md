@@ -104,7 +104,7 @@ The `resistor_pair` tiler draws two matched resistors of series segments, interl
 
 The `ptap_ring` tiler draws a closed p-tap ring around an inner area of the size you give. The size is rounded up to the 0.5 um tap pitch. A ring is never tagged sensitive.
 
-The `chain` tiler draws a tapered chain of inverters from nfet_01v8_lvt fingers at L 0.15 um and pfet_01v8_lvt fingers at L 0.35 um, one stage after another along x. You give the Wn and Wp of each stage in um. Each width is drawn as whole fingers of the widest leaf width that divides it exactly (0.5, 1 or 2 um), and a width that no leaf divides is refused. Each stage has one nfet row and one pfet row, without dummies. The nfet row hangs below a gate line and the pfet row stands upside down above it, 0.1 um higher, so that both gate straps face the line and are joined by a metal1 band. The 0.1 um gap keeps the nitride cuts around the gate contacts of the two rows apart. The straps on the rail side carry no gate, and they are tied to the rails in metal1 together with the source columns. The drains are collected on a metal2 track in each row. A metal2 line beside the stage joins the two tracks and is taken to a via on the next stage's gate band. The vss tap row runs along the bottom and the vdd n-tap row along the top of the whole chain, and the n-well covers the pfet rows and the vdd taps. A chain is not tagged sensitive.
+The `chain` tiler draws a tapered chain of inverters from nfet_01v8_lvt fingers at L 0.15 um and pfet_01v8_lvt fingers at L 0.35 um, one stage after another along x. You give the Wn and Wp of each stage in um. Each width is drawn as whole fingers of the widest leaf width that divides it exactly (0.5, 1 or 2 um), and a width that no leaf divides is refused. Each stage has one nfet row and one pfet row, without dummies. The nfet row hangs below a gate line and the pfet row stands upside down above it, 0.1 um higher, so that both gate straps face the line and are joined by a metal1 band. The 0.1 um gap keeps the nitride cuts around the gate contacts of the two rows apart. The straps on the rail side carry no gate, and they are tied to the rails in metal1 together with the source columns. The drains are collected on a metal2 track in each row. A metal2 line beside the stage joins the two tracks and is taken to a via on the next stage's gate band. The vss tap row runs along the bottom and the vdd n-tap row along the top of the whole chain, and the n-well covers the pfet rows and the vdd taps. Two chains whose tallest nfet and pfet fingers are alike have their rails at the same heights and abut side by side. A row of chain_2, chain_4 and chain_2 abutted passed drc in a signoff run while the tiler was written, and that row is not part of the sign-off. A chain is not tagged sensitive.
 
 Each tiler is built at three parameter sets, which are kept in primitives/. A parameter set is one call, for example:
 
