@@ -19,17 +19,6 @@ proc run_standins {bench standins {params {}}} {
     return [list $status $output]
 }
 
-# Values printed under one name, in order
-proc printed {output name} {
-    set values {}
-    foreach line [split $output \n] {
-        if {[regexp "^$name = (\\S+)\$" [string trim $line] -> value]} {
-            lappend values $value
-        }
-    }
-    return $values
-}
-
 # Capacitances of each pair from the bench's own lines
 proc capacitances {output} {
     set found {}
@@ -39,10 +28,6 @@ proc capacitances {output} {
         }
     }
     return $found
-}
-
-proc near {value expected tolerance} {
-    return [expr {abs($value - $expected) <= $tolerance}]
 }
 
 set balance_standins [read_text tests/cases/balance_standins.spice]

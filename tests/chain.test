@@ -31,21 +31,6 @@ proc run_standins {cells {params {}}} {
     return [run_chain ".param vdd = 1.2 cload = 150f\n$cells\n$params"]
 }
 
-# Values printed under one name, in order
-proc printed {output name} {
-    set values {}
-    foreach line [split $output \n] {
-        if {[regexp "^$name = (\\S+)\$" [string trim $line] -> value]} {
-            lappend values $value
-        }
-    }
-    return $values
-}
-
-proc near {value expected tolerance} {
-    return [expr {abs($value - $expected) <= $tolerance}]
-}
-
 # Time of the nth crossing of a level in one direction, counted from the
 # start and interpolated between the two samples either side
 proc crossing {times values level direction count} {

@@ -14,6 +14,21 @@ proc run_magic {script args} {
     return [list $status $output]
 }
 
+# Values printed under one name, in order
+proc printed {output name} {
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp "^$name = (\\S+)\$" [string trim $line] -> value]} {
+            lappend values $value
+        }
+    }
+    return $values
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
 proc scratch {} {
     return [fileutil::maketempdir -prefix arutile]
 }
