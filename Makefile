@@ -14,6 +14,10 @@ all: $(LAYOUTS) build/sweep.done
 build/mag/%.mag: primitives/%.tcl $(TILERS) $(LEAVES)
 	$(MAGIC_RUN) $<
 
+# Tile a ring after the cell it guards
+guarded = $(shell sed -n 's/^[a-z_]*::build .* around \([a-z0-9_]*\).*/\1/p' primitives/$(1).tcl)
+$(foreach primitive,$(PRIMITIVES),$(foreach cell,$(call guarded,$(primitive)),$(eval build/mag/$(primitive).mag: build/mag/$(cell).mag)))
+
 # Tile the fixed parameter sweep of every tiler, beside the primitives
 build/sweep.done: sweep/sets.tcl $(TILERS) $(LEAVES)
 	$(MAGIC_RUN) $<

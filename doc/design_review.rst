@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below carries forward the ten findings of "Design review of the first plan", with the failing case, its severity, the fix that the arutile architecture now holds, and the test or run that covers it. So far the leaf cells, the pair, latch pair, mirror, resistor pair, p-tap ring and inverter chain tilers, the centroid test with its planted fault, and the balance, mirror and chain testbenches are built. The chain bench covers finding 10 for the driver alone. The other findings concern the sizing script, the lo bench, the tap ring check, the block layout and the CI time, so each of those rows names the check that will cover it and says that it is not built yet.
+The table below carries forward the ten findings of "Design review of the first plan", with the failing case, its severity, the fix that the arutile architecture now holds, and the test or run that covers it. So far the leaf cells, the pair, latch pair, mirror, resistor pair, p-tap ring, deep n-well ring and inverter chain tilers, the centroid test with its planted fault, and the balance, mirror and chain testbenches are built. The chain bench covers finding 10 for the driver alone. The other findings concern the sizing script, the lo bench, the tap ring check, the block layout and the CI time, so each of those rows names the check that will cover it and says that it is not built yet.
 
 Findings of the first plan
 --------------------------
@@ -34,7 +34,7 @@ Findings of the first plan
      - Tagging every pair as sensitive, converter pairs and bias mirror included, while only the latches are ringed makes the clean block fail its own tap ring check. The ring fault then cannot count as a catch.
      - Costs a day
      - Tag only cells that carry a matched small signal (latch, clock and converter input pairs). Every tagged instance sits inside a closed ring, a ring may hold several, and the check lists each instance with its ring.
-     - The tap ring check on the clean block and under the ring_segment_deleted fault. Not built yet. The pair and latch pair tilers already tag their cells through the parameter ``sensitive``, which is on by default because they serve as latch, clock and converter input pairs. The mirror and resistor pair tilers leave it off, because they carry a bias or a load, and a p-tap ring is never tagged.
+     - The tap ring check on the clean block and under the ring_segment_deleted fault. Not built yet. The pair and latch pair tilers already tag their cells through the parameter ``sensitive``, which is on by default because they serve as latch, clock and converter input pairs. The mirror and resistor pair tilers leave it off, because they carry a bias or a load, and neither ring tiler ever tags its ring. A guarded cell keeps its own tag.
    * - 5
      - A symmetric latch starts only from round-off, 2.2 to 9.3 ns to 90 % swing at tt, so an early window measures start-up. An ``.ic`` on a missing net is dropped with only a warning, and under a layout fault signoff reaches only labelled nets.
      - Fails rows on the schematic sign-off

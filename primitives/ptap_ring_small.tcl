@@ -1,2 +1,2 @@
 # p-tap ring around one pair
-ptap_ring::build ptap_ring_small width 6 height 5
+ptap_ring::build ptap_ring_small around pair_nfet_abba

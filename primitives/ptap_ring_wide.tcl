@@ -1,2 +1,2 @@
-# p-tap ring around a row of pairs
-ptap_ring::build ptap_ring_wide width 12 height 8
+# p-tap ring around a pfet pair, wider than the pair needs
+ptap_ring::build ptap_ring_wide around pair_pfet_2d width 12

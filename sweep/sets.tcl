@@ -120,11 +120,6 @@ resistor_pair::build resistor_pair_0p69_s1 resistor 0p69 segments 1
 resistor_pair::build resistor_pair_0p69_s2 resistor 0p69 segments 2
 resistor_pair::build resistor_pair_0p69_s16 resistor 0p69 segments 16
 
-# Tile rings at the smallest size, unequal sides and a large size
-ptap_ring::build ptap_ring_0p5x0p5 width 0.5 height 0.5
-ptap_ring::build ptap_ring_5x2 width 5 height 2
-ptap_ring::build ptap_ring_20x20 width 20 height 20
-
 # Tile chains: each leaf width at its two smallest counts and at 16 or more, one to six stages
 chain::build chain_s1_w0p5_f1 stages {{0.5 0.5}}
 chain::build chain_s1_w1_f1 stages {{1 1}}
@@ -135,3 +130,14 @@ chain::build chain_s1_w0p5_f33 stages {{16.5 16.5}}
 chain::build chain_s1_w1_f17 stages {{17 17}}
 chain::build chain_s1_w2_f16 stages {{32 32}}
 chain::build chain_s6 stages {{0.5 1} {1 2} {2 4} {4 8} {8 16} {16 32}}
+
+# Tile rings around a cell of the sweep: fitted, wider, taller, around a large cell and around an n-well
+ptap_ring::build ptap_ring_fit around pair_nfet_l0p15_w1_abab_f2
+ptap_ring::build ptap_ring_w20 around pair_nfet_l0p15_w1_abab_f2 width 20
+ptap_ring::build ptap_ring_h20 around pair_pfet_l0p35_w1_abab_f2 height 20
+ptap_ring::build ptap_ring_f16 around pair_nfet_l0p15_w2_2d_f16
+dnwell_ring::build dnwell_ring_fit around pair_nfet_l0p15_w1_abab_f2
+dnwell_ring::build dnwell_ring_w20 around latch_pair_l0p15_w1_abab_f2 width 20
+dnwell_ring::build dnwell_ring_h20 around mirror_nfet_l0p15_w1_1to1 height 20
+dnwell_ring::build dnwell_ring_f16 around latch_pair_l0p5_w2_abba_f16
+dnwell_ring::build dnwell_ring_nwell around chain_s2_f2

@@ -6,7 +6,9 @@ source tilers/pair.tcl
 source tilers/latch_pair.tcl
 source tilers/mirror.tcl
 source tilers/resistor_pair.tcl
+source tilers/spice.tcl
 source tilers/ptap_ring.tcl
+source tilers/dnwell_ring.tcl
 source tilers/chain.tcl
 
 # Read one subcircuit: ports and devices with their pins, model, and W and L or l
@@ -231,10 +233,34 @@ dict for {name entry} [dict merge $primitives $sweep] {
                 lsort -unique [lmap device $devices { list [dict get $device model] [dict get $device l] }]
             } -result [list [list [grid::device nfet model] 0.15] [list [grid::device pfet model] 0.35]]
         }
-        ptap_ring {
-            test netlist-$name-ring "$name: a ring holds no device and one port" -body {
-                read_subckt build/spice/$name.spice
-            } -result {vss {}}
+        ptap_ring - dnwell_ring {
+            set params [dict merge [set ${tiler}::defaults] $params]
+            set around [dict get $params around]
+            set guarded [dict get [dict merge $primitives $sweep] $around]
+            set guarded_tiler [dict get $guarded tiler]
+            set tag [dict get [dict merge [set ${guarded_tiler}::defaults] [dict get $guarded params]] sensitive]
+            set own [expr {$tiler eq "ptap_ring" ? "vss" : [list [dict get $params body] vdd]}]
+
+            test netlist-$name-ring "$name: the ring holds one $around on its ports" -body {
+                set ring [split [spice::subcircuit build/spice/$name.spice $name] \n]
+                set ports [lrange [lindex $ring 0] 2 end]
+                set inner [spice::subcircuit build/spice/$around.spice $around]
+                set inner_ports [lrange [lindex [split $inner \n] 0] 2 end]
+                set expected $inner_ports
+                foreach net $own {
+                    if {$net ni $expected} {
+                        lappend expected $net
+                    }
+                }
+                puts "  $name: [join $ring { / }]"
+                list [expr {$ports eq $expected}] [expr {[lrange $ring 1 end] eq [list "X0 $inner_ports $around" ".ends $name"]}] \
+                    [string equal [spice::subcircuit build/spice/$name.spice $around] $inner]
+            } -result {1 1 1}
+
+            test netlist-$name-tag "$name: the ring is not tagged and $around keeps its tag" -body {
+                list [regexp -all -inline {(?n)^string sensitive .*$} [read_text build/mag/$name.mag]] \
+                    [regexp -all -inline {(?n)^string sensitive .*$} [read_text build/mag/$around.mag]]
+            } -result [list {} [list "string sensitive $tag"]]
         }
     }
 }

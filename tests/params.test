@@ -2,8 +2,19 @@
 
 source [file join [file dirname [info script]] helpers.tcl]
 
+# Copy the guarded cells, one of them without its netlist
 set out [scratch]
-lassign [run_magic tests/cases/bad_params.tcl ARUTILE_OUT=$out] status output
+set guarded [scratch]
+file mkdir [file join $guarded mag] [file join $guarded spice]
+foreach name {pair_nfet_abba pair_pfet_2d pair_nfet_abab} {
+    file copy build/mag/$name.mag [file join $guarded mag]
+    if {$name ne "pair_nfet_abab"} {
+        file copy build/spice/$name.spice [file join $guarded spice]
+    }
+}
+set copied [lsort [fileutil::find $guarded {file isfile}]]
+
+lassign [run_magic tests/cases/bad_params.tcl ARUTILE_OUT=$out ARUTILE_GUARDED=$guarded] status output
 set refusals {}
 foreach line [split $output \n] {
     if {[regexp {^arutile: (refused|built) ([a-z_]+):? ?(.*)$} $line -> verdict name message]} {
@@ -21,7 +32,7 @@ proc refusal {name} {
 
 test params-0 {the cases ran in Magic} -body {
     list $status [dict size $refusals]
-} -result {0 47}
+} -result {0 64}
 
 foreach {name pattern} {
     zero_fingers {pair: fingers must be a whole number of at least 1 a device, not '0'}
@@ -39,6 +50,21 @@ foreach {name pattern} {
     ring_width {ptap_ring: inner width must be at least one tap, 0.5 um, not '0.45'}
     ring_height {ptap_ring: inner height must be at least one tap, 0.5 um, not '0'}
     ring_kit {kit 'nokit' is not drawn here*}
+    ring_bare {ptap_ring: a ring without contents needs its inner width}
+    ring_bare_height {ptap_ring: a ring without contents needs its inner height}
+    ring_around_missing {ptap_ring: no tiled cell */mag/no_such_cell.mag to guard; tile it first}
+    ring_around_name {ptap_ring: the guarded cell's name 'Pair' must be lower case letters, digits and underscores}
+    ring_around_small {ptap_ring: inner width 6.25 um is under the 6.300 um that pair_nfet_abba needs with its clearance}
+    ring_around_short {ptap_ring: inner height 3.65 um is under the 3.700 um that pair_nfet_abba needs with its clearance}
+    ring_no_netlist {ptap_ring: no netlist */spice/pair_nfet_abab.spice of the guarded cell}
+    dnwell_bare {dnwell_ring: a ring without contents needs its inner width}
+    dnwell_width {dnwell_ring: inner width must be at least one tap, 0.5 um, not '0.45'}
+    dnwell_kit {kit 'nokit' is not drawn here*}
+    dnwell_body_vdd {dnwell_ring: body net vdd would join the isolated p-well to the n-well ring's vdd}
+    dnwell_body_name {dnwell_ring: body net 'VSS' must be lower case letters, digits and underscores}
+    dnwell_unknown {dnwell_ring: unknown parameter 'sensitive'}
+    dnwell_pfet {dnwell_ring: the isolated p-well is the body of the guarded cell's nfets, so body 'vss' must be one of pair_pfet_2d's ports (da, db, ga, gb, s, vdd)}
+    dnwell_small {dnwell_ring: inner height 3.65 um is under the 3.700 um that pair_nfet_abba needs with its clearance}
     latch_zero {latch_pair: fingers must be a whole number of at least 1 a device, not '0'}
     latch_odd {latch_pair: ABAB places two-finger units that share a drain, so it needs an even finger count a device, not 3}
     latch_abba_six {latch_pair: ABBA places two-finger units * not 6}
@@ -82,9 +108,21 @@ test params-chain_unbalanced {refused: chain_unbalanced} -body {
     list $verdict [string equal $message "chain: stages must be a list of \{Wn Wp\} in um, not '\{0.5 2.5'"]
 } -result {refused 1}
 
-test params-nothing-written {no refused call wrote a file} -body {
-    fileutil::find $out {file isfile}
-} -result {}
+# A size just at what the guarded cell needs is tiled
+foreach name {ring_at_limit dnwell_at_limit} {
+    test params-$name "tiled: $name" -body {
+        lindex [refusal $name] 0
+    } -result built
+}
 
-file delete -force $out
+test params-nothing-written {no refused call wrote a file} -body {
+    set written [lsort [fileutil::find $guarded {file isfile}]]
+    set tiled {}
+    foreach name {ring_at_limit dnwell_at_limit} {
+        lappend tiled [file join $guarded mag $name.mag] [file join $guarded spice $name.spice]
+    }
+    list [fileutil::find $out {file isfile}] [expr {$written eq [lsort [concat $copied $tiled]]}]
+} -result {{} 1}
+
+file delete -force $out $guarded
 cleanupTests

@@ -1,11 +1,15 @@
-# P-tap rings, extracted on their own since the sign-off's LVS refuses them
+# Rings: extracted nets, bare rings and the isolated p-well
 
 source [file join [file dirname [info script]] helpers.tcl]
 
-# Judge an extracted ring: its only port is vss and it holds no device
-proc ring_verdict {path} {
-    if {![file isfile $path]} {
-        error "no extracted ring $path"
+# Read an extracted ring: its ports, its devices and the substrate node of its .ext file
+proc read_ring {folder name} {
+    set path [file join $folder $name.spice]
+    set ext [file join $folder ${name}_flat.ext]
+    foreach file [list $path $ext] {
+        if {![file isfile $file]} {
+            error "no extracted ring $file"
+        }
     }
     set ports {}
     set devices {}
@@ -18,7 +22,7 @@ proc ring_verdict {path} {
         if {[regexp {^\.subckt \S+ ?(.*)$} $line -> ports]} {
             incr subckt
         } elseif {[regexp -nocase {^[xmrcdq]} $line]} {
-            lappend devices [lindex $line 0]
+            lappend devices [lrange $line 0 end]
         } elseif {![string match ".ends*" $line]} {
             error "unread line in $path: $line"
         }
@@ -26,51 +30,163 @@ proc ring_verdict {path} {
     if {$subckt != 1} {
         error "$path holds $subckt subcircuits"
     }
-    if {$ports ne "vss"} {
-        return [list fail "ports are '$ports', not vss alone"]
+    if {![regexp {(?n)^substrate "([^"]+)"} [read_text $ext] -> substrate]} {
+        error "$ext names no substrate node"
     }
-    if {[llength $devices]} {
-        return [list fail "holds devices [join $devices {, }]"]
-    }
-    return [list pass "one net, vss, and no device"]
+    return [dict create ports $ports devices $devices substrate $substrate]
 }
 
-set rings [lmap path [lsort [glob -nocomplain build/mag/ptap_ring_*.mag]] { file rootname [file tail $path] }]
+# Judge a ring without contents: exactly these ports and no device
+proc bare_verdict {ring ports} {
+    if {[lsort [dict get $ring ports]] ne [lsort $ports]} {
+        return [list fail "ports are '[dict get $ring ports]', not $ports"]
+    }
+    set devices [dict get $ring devices]
+    if {[llength $devices]} {
+        return [list fail "holds devices [join [lmap device $devices { lindex $device 0 }] {, }]"]
+    }
+    return [list pass "ports $ports and no device"]
+}
+
+# Judge a guarded deep n-well ring: every nfet's body on the p-well and every
+# pfet's on the ring's vdd, and the p-well apart from the substrate
+proc isolation_verdict {ring body} {
+    set devices [dict get $ring devices]
+    set nfets 0
+    foreach device $devices {
+        lassign $device name drain gate source bulk model
+        if {[string match *nfet* $model]} {
+            set well $body
+            incr nfets
+        } elseif {[string match *pfet* $model]} {
+            set well vdd
+        } else {
+            return [list fail "$name is neither an nfet nor a pfet"]
+        }
+        if {$bulk ne $well} {
+            return [list fail "$name has its body on $bulk, not $well"]
+        }
+    }
+    if {!$nfets} {
+        return [list fail "holds no nfet"]
+    }
+    if {[dict get $ring substrate] eq $body} {
+        return [list fail "the p-well $body is the substrate"]
+    }
+    return [list pass "$nfets nfets of [llength $devices] devices with their body on $body, apart from the substrate [dict get $ring substrate]"]
+}
+
+# Tile the bare rings and extract them with the guarded rings
+set bare [scratch]
+lassign [run_magic tests/cases/bare_rings.tcl ARUTILE_OUT=$bare] tiled tiling
+set bare_rings {bare_ptap_min bare_ptap_5x2 bare_dnwell_min bare_dnwell_5x2 bare_dnwell_vsub}
 set out [scratch]
-lassign [run_magic checks/ring_net.tcl ARUTILE_OUT=$out "ARUTILE_CELLS=$rings"] status output
+lassign [run_magic checks/ring_net.tcl ARUTILE_OUT=$out ARUTILE_MAG=[file join $bare mag] "ARUTILE_CELLS=$bare_rings"] bare_status output
 
-# the rings of the primitives and of the sweep
-set listed [lsort [dict keys [dict filter [dict merge [primitive_parameters] [sweep_parameters]] script {name entry} {
-    expr {[dict get $entry tiler] eq "ptap_ring"}
-}]]]
+set listed [dict filter [dict merge [primitive_parameters] [sweep_parameters]] script {name entry} {
+    expr {[dict get $entry tiler] in {ptap_ring dnwell_ring}}
+}]
+set guarded [lsort [dict keys $listed]]
+lassign [run_magic checks/ring_net.tcl ARUTILE_OUT=$out "ARUTILE_CELLS=$guarded"] status output
 
-test ring-0 {every listed ring was built and extracted} -body {
-    list [expr {$rings eq $listed}] [llength $rings] $status
-} -result [list 1 [llength $listed] 0]
+test ring-0 {the bare rings were tiled and every ring extracted} -body {
+    list $tiled $bare_status $status [llength $guarded]
+} -result {0 0 0 15}
 
-foreach ring $rings {
-    test ring-$ring "$ring extracts to vss alone" -body {
-        set verdict [ring_verdict [file join $out $ring.spice]]
-        puts "  $ring: [lindex $verdict 1]"
+foreach {name ports} {
+    bare_ptap_min vss bare_ptap_5x2 vss
+    bare_dnwell_min {vss vdd} bare_dnwell_5x2 {vss vdd} bare_dnwell_vsub {vsub vdd}
+} {
+    test ring-$name "$name extracts to its ports alone" -body {
+        set verdict [bare_verdict [read_ring $out $name] $ports]
+        puts "  $name: [lindex $verdict 1]"
         lindex $verdict 0
     } -result pass
 }
 
+# The p-well of a deep n-well ring is its own node, not the substrate
+foreach name {bare_dnwell_min bare_dnwell_vsub} body {vss vsub} {
+    test ring-$name-isolated "$name: the p-well is not the substrate" -body {
+        set substrate [dict get [read_ring $out $name] substrate]
+        list [expr {$substrate ne $body}] [expr {$substrate ne "vdd"}]
+    } -result {1 1}
+}
+
+dict for {name entry} $listed {
+    set params [dict get $entry params]
+    if {[dict get $entry tiler] eq "dnwell_ring"} {
+        set body [expr {[dict exists $params body] ? [dict get $params body] : "vss"}]
+        test ring-$name "$name: the isolated p-well is the body of every device inside" -body {
+            set verdict [isolation_verdict [read_ring $out $name] $body]
+            puts "  $name: [lindex $verdict 1]"
+            lindex $verdict 0
+        } -result pass
+    } else {
+        test ring-$name "$name: the p-tap ring ties the substrate to vss" -body {
+            dict get [read_ring $out $name] substrate
+        } -result vss
+    }
+}
+
+# Without a deep n-well the nfets sit on the substrate, which the verdict refuses
+test ring-not-isolated {a p-tap ring around nfets fails the isolation verdict} -body {
+    isolation_verdict [read_ring $out ptap_ring_small] vss
+} -result {fail {the p-well vss is the substrate}}
+
+# Judge made-up rings
 test ring-device {a ring netlist with a device fails} -body {
-    ring_verdict tests/cases/ring_with_device.spice
+    bare_verdict [dict create ports vss devices {{XD0 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt}} substrate vss] vss
 } -result {fail {holds devices XD0}}
 
-test ring-ports {a ring netlist with a second port fails} -body {
-    lindex [ring_verdict tests/cases/ring_two_ports.spice] 0
+test ring-ports {a ring with a second port fails} -body {
+    lindex [bare_verdict [dict create ports {vss vss_1} devices {} substrate vss] vss] 0
 } -result fail
 
+test ring-ports-missing {a deep n-well ring without its vdd port fails} -body {
+    lindex [bare_verdict [dict create ports vss devices {} substrate VSUBS] {vss vdd}] 0
+} -result fail
+
+test ring-body {an nfet whose body is off the p-well fails} -body {
+    isolation_verdict [dict create ports {q vss vdd} devices {{X0 q vss vss vss nfet} {X1 q vss vss vdd nfet}} substrate VSUBS] vss
+} -result {fail {X1 has its body on vdd, not vss}}
+
+test ring-body-first {an nfet off the p-well fails in either order} -body {
+    isolation_verdict [dict create ports {q vss vdd} devices {{X1 q vss vss vdd nfet} {X0 q vss vss vss nfet}} substrate VSUBS] vss
+} -result {fail {X1 has its body on vdd, not vss}}
+
+test ring-pfet-body {a pfet whose body is on the p-well fails} -body {
+    isolation_verdict [dict create ports {q vss vdd} devices {{X0 q vss vss vss nfet} {X1 q vss vdd vss pfet}} substrate VSUBS] vss
+} -result {fail {X1 has its body on vss, not vdd}}
+
+test ring-other-device {a device that is no MOS fails} -body {
+    isolation_verdict [dict create ports {q vss vdd} devices {{X0 q vss vss vss nfet} {X1 q vss vss res}} substrate VSUBS] vss
+} -result {fail {X1 is neither an nfet nor a pfet}}
+
+test ring-empty {a guarded ring without nfets fails} -body {
+    isolation_verdict [dict create ports {vss vdd} devices {{X0 q vdd vdd vdd pfet}} substrate VSUBS] vss
+} -result {fail {holds no nfet}}
+
 test ring-missing {a missing ring netlist is an error} -body {
-    ring_verdict [file join $out no_such_ring.spice]
+    read_ring $out no_such_ring
 } -returnCodes error -match glob -result {no extracted ring*}
 
 test ring-garbled {an unread line is an error} -body {
-    ring_verdict tests/cases/ring_garbled.spice
-} -returnCodes error -match glob -result {unread line*}
+    set folder [scratch]
+    file copy tests/cases/ring_garbled.spice [file join $folder ring_garbled.spice]
+    fileutil::writeFile [file join $folder ring_garbled_flat.ext] "substrate \"vss\" 0 0\n"
+    set status [catch {read_ring $folder ring_garbled} message]
+    file delete -force $folder
+    list $status [string match "unread line*" $message]
+} -result {1 1}
 
-file delete -force $out
+test ring-no-substrate {an .ext file without a substrate node is an error} -body {
+    set folder [scratch]
+    file copy tests/cases/ring_two_ports.spice [file join $folder ring_two_ports.spice]
+    fileutil::writeFile [file join $folder ring_two_ports_flat.ext] "tech sky130A\n"
+    set status [catch {read_ring $folder ring_two_ports} message]
+    file delete -force $folder
+    list $status [string match "*names no substrate node" $message]
+} -result {1 1}
+
+file delete -force $out $bare
 cleanupTests

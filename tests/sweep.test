@@ -7,6 +7,7 @@ source tilers/latch_pair.tcl
 source tilers/mirror.tcl
 source tilers/resistor_pair.tcl
 source tilers/ptap_ring.tcl
+source tilers/dnwell_ring.tcl
 source tilers/chain.tcl
 
 # Read a configuration's library cells
@@ -208,14 +209,42 @@ proc sweep_gaps {sets} {
         lappend gaps "chain stage count 6 or more"
     }
 
-    set rings [lsort -unique [set_keys $sets ptap_ring {width height}]]
-    set step [grid::frame tap_length]
-    set smallest [lsearch -all -inline $rings [list $step $step]]
-    if {[llength $smallest] == 0} {
-        lappend gaps "ptap_ring $step x $step"
-    }
-    if {[llength $rings] - [llength $smallest] < 2} {
-        lappend gaps "ptap_ring two sizes besides the smallest"
+    # rings: around a cell of the sweep, fitted, wider, taller, around a cell
+    # of 16 fingers or 16 output units or more, and around a cell with n-well
+    set wanted [dict create fit "fitted around a cell" width "wider than its cell" \
+        height "taller than its cell" large "around a cell of 16 fingers or more" \
+        nwell "around a cell with n-well"]
+    foreach tiler {ptap_ring dnwell_ring} {
+        set found {}
+        foreach key [set_keys $sets $tiler {around width height}] {
+            lassign $key around width height
+            if {$around eq "" || ![dict exists $sets $around]} {
+                continue
+            }
+            if {$width eq "" && $height eq ""} {
+                dict set found fit 1
+            }
+            if {$width ne ""} {
+                dict set found width 1
+            }
+            if {$height ne ""} {
+                dict set found height 1
+            }
+            set guarded [dict get $sets $around params]
+            if {([dict exists $guarded fingers] && [dict get $guarded fingers] >= 16)
+                || ([dict exists $guarded ratio] && [lindex [split [dict get $guarded ratio] :] 1] >= 16)} {
+                dict set found large 1
+            }
+            if {[dict get $sets $around tiler] eq "chain"
+                || ([dict exists $guarded device] && [dict get $guarded device] eq "pfet")} {
+                dict set found nwell 1
+            }
+        }
+        dict for {kind words} $wanted {
+            if {![dict exists $found $kind]} {
+                lappend gaps "$tiler $words"
+            }
+        }
     }
     return $gaps
 }
@@ -302,12 +331,13 @@ test sweep-gap-1 {a sweep without the smallest two-row pfet pair has a gap} -bod
     sweep_gaps [dict remove $sweep pair_pfet_l0p35_w2_2d_f4]
 } -result {{pair pfet L 0.35 W 2 2d 4 fingers}}
 
+# The deep n-well ring around that latch pair loses its large cell too
 test sweep-gap-2 {a large count of 12, just under 16, leaves a gap} -body {
     set changed $sweep
     dict set changed latch_pair_l0p5_w2_abba_f16 params \
         {length 0.5 width 2 pattern abba fingers 12}
     sweep_gaps $changed
-} -result {{latch_pair nfet L 0.5 W 2 abba 16 fingers or more}}
+} -result {{latch_pair nfet L 0.5 W 2 abba 16 fingers or more} {dnwell_ring around a cell of 16 fingers or more}}
 
 test sweep-gap-3 {a mirror without its 2:1 ratio has a gap} -body {
     sweep_gaps [dict remove $sweep mirror_pfet_l0p35_w1_2to1]
@@ -319,13 +349,31 @@ test sweep-gap-4 {a resistor pair of 7 segments, just under 8, leaves a gap} -bo
     sweep_gaps $changed
 } -result {{resistor_pair 0p69 8 segments or more}}
 
-test sweep-gap-5 {rings without the smallest have a gap} -body {
-    sweep_gaps [dict remove $sweep ptap_ring_0p5x0p5]
-} -result {{ptap_ring 0.5 x 0.5}}
+test sweep-gap-5 {p-tap rings with a size given on every set have gaps} -body {
+    sweep_gaps [dict remove $sweep ptap_ring_fit ptap_ring_f16]
+} -result {{ptap_ring fitted around a cell} {ptap_ring around a cell of 16 fingers or more}}
 
-test sweep-gap-6 {one ring besides the smallest is too few} -body {
-    sweep_gaps [dict remove $sweep ptap_ring_5x2]
-} -result {{ptap_ring two sizes besides the smallest}}
+test sweep-gap-6 {a deep n-well ring around 8 fingers, under 16, leaves a gap} -body {
+    set changed $sweep
+    dict set changed dnwell_ring_f16 params {around latch_pair_l0p5_w2_abba_f8}
+    sweep_gaps $changed
+} -result {{dnwell_ring around a cell of 16 fingers or more}}
+
+test sweep-gap-ring-outside {a ring around a cell outside the sweep counts for nothing} -body {
+    set changed $sweep
+    dict set changed dnwell_ring_h20 params {around mirror_1to4 height 20}
+    sweep_gaps $changed
+} -result {{dnwell_ring taller than its cell}}
+
+test sweep-gap-ring-nwell {a deep n-well ring sweep without its chain lacks an n-well} -body {
+    sweep_gaps [dict remove $sweep dnwell_ring_nwell]
+} -result {{dnwell_ring around a cell with n-well}}
+
+test sweep-gap-ring-large {a ring around a mirror of 16 output units counts as large} -body {
+    set changed $sweep
+    dict set changed ptap_ring_f16 params {around mirror_nfet_l0p5_w2_4to16}
+    sweep_gaps $changed
+} -result {}
 
 test sweep-gap-7 {a sweep without its three-finger chain has gaps on both sides} -body {
     sweep_gaps [dict remove $sweep chain_s2_f3]

@@ -17,6 +17,23 @@ set cases [list \
     ring_width {ptap_ring::build bad_ring width 0.45 height 5} \
     ring_height {ptap_ring::build bad_ring height 0 width 5} \
     ring_kit {ptap_ring::build bad_ring kit nokit} \
+    ring_bare {ptap_ring::build bad_ring} \
+    ring_bare_height {ptap_ring::build bad_ring width 5} \
+    ring_around_missing {ptap_ring::build bad_ring around no_such_cell} \
+    ring_around_name {ptap_ring::build bad_ring around Pair} \
+    ring_around_small {ptap_ring::build bad_ring around pair_nfet_abba width 6.25 folder @guarded} \
+    ring_around_short {ptap_ring::build bad_ring around pair_nfet_abba height 3.65 folder @guarded} \
+    ring_no_netlist {ptap_ring::build bad_ring around pair_nfet_abab folder @guarded} \
+    ring_at_limit {ptap_ring::build ring_at_limit around pair_nfet_abba width 6.3 height 3.7 folder @guarded} \
+    dnwell_bare {dnwell_ring::build bad_dnwell} \
+    dnwell_width {dnwell_ring::build bad_dnwell width 0.45 height 5} \
+    dnwell_kit {dnwell_ring::build bad_dnwell kit nokit} \
+    dnwell_body_vdd {dnwell_ring::build bad_dnwell width 5 height 5 body vdd} \
+    dnwell_body_name {dnwell_ring::build bad_dnwell width 5 height 5 body VSS} \
+    dnwell_unknown {dnwell_ring::build bad_dnwell width 5 height 5 sensitive 1} \
+    dnwell_pfet {dnwell_ring::build bad_dnwell around pair_pfet_2d folder @guarded} \
+    dnwell_small {dnwell_ring::build bad_dnwell around pair_nfet_abba height 3.65 folder @guarded} \
+    dnwell_at_limit {dnwell_ring::build dnwell_at_limit around pair_nfet_abba width 6.3 height 3.7 folder @guarded} \
     latch_zero {latch_pair::build bad_latch fingers 0} \
     latch_odd {latch_pair::build bad_latch pattern abab fingers 3} \
     latch_abba_six {latch_pair::build bad_latch pattern abba fingers 6} \
@@ -51,9 +68,13 @@ set cases [list \
     chain_kit {chain::build bad_chain kit nokit} \
 ]
 
-# Try each call, writing into the scratch folder
+# Try each call, writing into the scratch folder or beside the guarded cells
 foreach {name call} $cases {
-    lappend call folder $out
+    if {[lsearch -exact $call @guarded] >= 0} {
+        set call [string map [list @guarded $::env(ARUTILE_GUARDED)] $call]
+    } else {
+        lappend call folder $out
+    }
     if {[catch $call message]} {
         puts "arutile: refused $name: $message"
     } else {

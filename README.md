@@ -34,7 +34,7 @@ You run everything from the top of the repository.
 | `make test` | Runs the tcltest tests in tests/, then `signoff run signoff/primitives.toml`, and prints signoff/pending and tests/misses |
 | `make cells` | Redraws the committed leaf cells in cells/ from cells/leaf.tcl |
 
-The leaf cells are committed, so you only need `make cells` after you change cells/leaf.tcl. Commit the redrawn cells together with the script. Everything in build/ is generated and is not committed.
+A ring in primitives/ is tiled after the cell it guards, because `make` reads the `around` parameter of its call. The leaf cells are committed, so you only need `make cells` after you change cells/leaf.tcl. Commit the redrawn cells together with the script. Everything in build/ is generated and is not committed.
 
 A test case that fails and is kept as a known weakness is listed in tests/misses. It is printed by `make test` but does not fail the run.
 
@@ -80,7 +80,7 @@ Magic accepts a layer name that it does not know with only a warning. The drawin
 
 ## Primitives
 
-Six tilers are built so far. Each runs inside Magic, refuses bad parameters with a message before it writes anything, and prints its progress as it goes.
+Seven tilers are built so far. Each runs inside Magic, refuses bad parameters with a message before it writes anything, and prints its progress as it goes.
 
 The `pair` tiler places two matched devices from nfet_01v8_lvt or pfet_01v8_lvt fingers. It draws three patterns, all built from two-finger units:
 
@@ -102,7 +102,11 @@ The `mirror` tiler draws a ratioed mirror from two-finger units on the same rows
 
 The `resistor_pair` tiler draws two matched resistors of series segments, interleaved A B A B with a dummy segment at each end on vss. The second resistor is drawn as the image of the first turned by 180 degrees about the cell centre. The links of the first resistor run in metal2 at the top and in metal3 at the bottom, so their images run in metal3 at the top and metal2 at the bottom, and no link crosses another on the same layer. Both resistors thus see the same wiring. Tap rows above and below, centred on the segments, tie the substrate to vss. A resistor pair is not tagged sensitive.
 
-The `ptap_ring` tiler draws a closed p-tap ring around an inner area of the size you give. The size is rounded up to the 0.5 um tap pitch. A ring is never tagged sensitive.
+The `ptap_ring` tiler draws a closed p-tap ring on vss. You give it a cell to guard with `around NAME`, which must already be tiled into build/mag with its netlist in build/spice. The cell is placed in the middle of the ring, and the inner size is the cell's bounding box with 0.15 um of clearance on every side (the metal1 spacing, because the rails of a tiled cell reach its box), rounded up to the 0.5 um tap pitch. A larger width or height can be given, and a smaller one is refused. Every port of the guarded cell is labelled again in the ring's top cell, so the ring's ports are the cell's ports with vss added where the cell has none. Where the cell's own vss rail runs along its bottom tap row, a metal1 strap joins it to the ring, so the cell does not reach the ring only through the substrate. The netlist of a guarded ring holds the guarded cell's subcircuit and one instance of it. A ring without contents is still allowed for use in a block, and then you must give its inner width and height.
+
+The `dnwell_ring` tiler isolates a cell's nfets from the substrate. A deep n-well lies under the whole guarded area. A closed n-well band 1.5 um wide runs over its edge, with the deep n-well starting 0.45 um inside the band's outer edge, so the band encloses the deep n-well's edge by 0.45 um outside and 1.05 um inside (0.4 and 1.03 um are needed). n-taps on vdd run along all four sides of the band, with diffusion and metal1 joined at the corners. Just inside the band a closed p-tap ring ties the isolated p-well to its own port, body (vss by default). The p-ring's diffusion stands 0.18 um inside its outer edge, over the 0.13 um that p+ tap needs from n-well. The guarded cell is placed and labelled as in the p-tap ring, and its taps then lie on the isolated p-well, so body must be one of its ports. A cell with no such port (a pfet pair, whose rail is vdd) is refused. Where the guarded cell draws n-well (a chain), its clearance grows to 0.7 um, so that its n-well keeps the 1.27 um n-well spacing from the band across the p-tap ring. Its n-well then joins the deep n-well, and its pfets share the ring's vdd. The ring adds 4.2 um to each dimension of the p-ring's inner area. Another n-well must stay 4.5 um from the deep n-well, that is 4.05 um from the ring's outer edge, and another deep n-well 6.3 um from it. These spacings lie outside the cell, so you keep them when you place it. Magic extracts the isolated p-well as a node of its own, and the substrate outside the ring is left untapped by the cell.
+
+Neither ring is ever tagged sensitive, and a guarded cell keeps its own tag, because the ring only places it and does not change it.
 
 The `chain` tiler draws a tapered chain of inverters from nfet_01v8_lvt fingers at L 0.15 um and pfet_01v8_lvt fingers at L 0.35 um, one stage after another along x. You give the Wn and Wp of each stage in um. Each width is drawn as whole fingers of the widest leaf width that divides it exactly (0.5, 1 or 2 um), and a width that no leaf divides is refused. Each stage has one nfet row and one pfet row, without dummies. The nfet row hangs below a gate line and the pfet row stands upside down above it, 0.1 um higher, so that both gate straps face the line and are joined by a metal1 band. The 0.1 um gap keeps the nitride cuts around the gate contacts of the two rows apart. The straps on the rail side carry no gate, and they are tied to the rails in metal1 together with the source columns. The drains are collected on a metal2 track in each row. A metal2 line beside the stage joins the two tracks and is taken to a via on the next stage's gate band. The vss tap row runs along the bottom and the vdd n-tap row along the top of the whole chain, and the n-well covers the pfet rows and the vdd taps. Two chains whose tallest nfet and pfet fingers are alike have their rails at the same heights and abut side by side. A row of chain_2, chain_4 and chain_2 abutted passed drc in a signoff run while the tiler was written, and that row is not part of the sign-off. A chain is not tagged sensitive.
 
@@ -111,7 +115,8 @@ Each tiler is built at three parameter sets, which are kept in primitives/. A pa
 ```
 pair::build pair_nfet_abba device nfet pattern abba fingers 4 width 1 length 0.15
 mirror::build mirror_1to4 ratio 1:4 width 2 length 0.5
-ptap_ring::build ptap_ring_small width 6 height 5
+ptap_ring::build ptap_ring_small around pair_nfet_abba
+dnwell_ring::build dnwell_ring_wide around mirror_1to4 height 8
 chain::build chain_2 stages {{1 3} {4 12}}
 ```
 
@@ -134,11 +139,13 @@ chain::build chain_2 stages {{1 3} {4 12}}
 | resistor_pair | sensitive | 0 | Tag for the tap ring check |
 | all | kit | sky130A | The only kit the leaf cells are drawn for |
 | all | folder | build | Where mag/ and spice/ are written |
-| ptap_ring | width, height | 5, 5 | Inner size in um, rounded up to the tap pitch |
+| ptap_ring, dnwell_ring | around | none | The tiled cell to guard |
+| ptap_ring, dnwell_ring | width, height | none | Inner size of the p-tap ring in um, rounded up to the tap pitch; by default the guarded cell with its clearance; required without a guarded cell |
+| dnwell_ring | body | vss | Port of the isolated p-well |
 | chain | stages | {{0.5 2.5} {1.5 4.5} {6 17} {14 48}} | Wn and Wp of each stage in um, input stage first |
 | chain | sensitive | 0 | Tag for the tap ring check |
 
-All ports are labelled on metal1, except the chain's in and out, which are on metal2.
+All ports are labelled on metal1, except the chain's in and out, which are on metal2. A ring labels the guarded cell's ports on the cell's own layers.
 
 | Tiler | Ports |
 |---|---|
@@ -146,14 +153,15 @@ All ports are labelled on metal1, except the chain's in and out, which are on me
 | latch_pair | q (drain of A, gate of B), qb, s, vss |
 | mirror | in (drain and gate of the input device), out, and the rail |
 | resistor_pair | a1 and a2 at the ends of resistor A, b1 and b2 at those of B, vss |
-| ptap_ring | vss |
+| ptap_ring | The guarded cell's ports, and vss |
+| dnwell_ring | The guarded cell's ports, body and vdd |
 | chain | in (left end), out (right end), vdd, vss |
 
 The three chains in primitives/ have two, three and four stages. chain_4 is the gate driver of the divider. The circuit plan gives it 0.5/2.5, 1.6/4.5, 6/17 and 14/48 um (Wn/Wp). The second nfet is drawn at 1.5 um, the nearest width made of whole fingers, and the last two stages are drawn at 8/24 and 16/64 um for the margin described under Testbenches.
 
 ## Parameter sweep
 
-sweep/sets.tcl tiles every tiler over its discrete parameters, and signoff/primitives.toml lists each set beside the primitives, so every set is judged in drc, lvs and pex on every run. It holds 123 sets.
+sweep/sets.tcl tiles every tiler over its discrete parameters, and signoff/primitives.toml lists each set beside the primitives, so every set is judged in drc, lvs and pex on every run. It holds 129 sets.
 
 | Tiler | Sets | Parameters |
 |---|---|---|
@@ -161,12 +169,22 @@ sweep/sets.tcl tiles every tiler over its discrete parameters, and signoff/primi
 | latch_pair | 24 | L 0.15 and 0.5 um, W 1 and 2 um, abab and abba, at the two smallest valid finger counts and at 16 |
 | mirror | 30 | Each device, length and width at ratios 1:1, 1:2, 2:1 and 2:2 (one of each unit order) and at 4:16 |
 | resistor_pair | 3 | 1, 2 and 16 segments of res_high_po_0p69 |
-| ptap_ring | 3 | 0.5 x 0.5 um (the smallest), 5 x 2 um and 20 x 20 um |
+| ptap_ring | 4 | Around the smallest nfet pair at its fitted size and 20 um wide, around the smallest pfet pair 20 um tall, and around a two-row pair of 16 fingers |
+| dnwell_ring | 5 | Around the smallest nfet pair at its fitted size, around the smallest latch pair 20 um wide, around the smallest nfet mirror 20 um tall, around a latch pair of 16 fingers, and around a two-stage chain, whose pfets bring their own n-well |
 | chain | 9 | On each side, each leaf width at its two smallest finger counts and at 16 or more, and chains of one, two and six stages |
 
-tests/sweep.test requires every set to be listed in the sign-off and built, and it derives the combinations that the sweep must cover from the leaf cells and the tilers' own parameter checks, so a new leaf size leaves a gap until its sets are added. A leaf width that a tiler refuses at every count needs no set, as the 0.5 um fingers, which have no dummies, are refused by the pair, latch pair and mirror tilers. Because the chain splits a width into the widest leaf that divides it, a 0.5 or 1 um leaf is only ever used an odd number of times, so its two smallest counts are 1 and 3. The centroid and netlist tests run on every set as well. Of the sweep, only the two-row pairs are measured by the balance bench, because their risers are placed by a search. The other sets are judged for drc, lvs and pex alone. In a run of `signoff sim signoff/primitives.toml balance --corner tt` on 2026-12-20, the worst two-row pair of the sweep was pair_pfet_l0p35_w2_2d_f4 at 0.17 %, which has the same parameters as pair_pfet_2d.
+tests/sweep.test requires every set to be listed in the sign-off and built, and it derives the combinations that the sweep must cover from the leaf cells and the tilers' own parameter checks, so a new leaf size leaves a gap until its sets are added. A leaf width that a tiler refuses at every count needs no set, as the 0.5 um fingers, which have no dummies, are refused by the pair, latch pair and mirror tilers. For each ring tiler it requires a ring fitted around a cell of the sweep, one wider and one taller than its cell, one around a cell of 16 fingers or 16 output units or more, and one around a cell with n-well. Because the chain splits a width into the widest leaf that divides it, a 0.5 or 1 um leaf is only ever used an odd number of times, so its two smallest counts are 1 and 3. The centroid and netlist tests run on every set as well. Of the sweep, only the two-row pairs are measured by the balance bench, because their risers are placed by a search. The other sets are judged for drc, lvs and pex alone. In a run of `signoff sim signoff/primitives.toml balance --corner tt` on 2026-12-20, the worst two-row pair of the sweep was pair_pfet_l0p35_w2_2d_f4 at 0.17 %, which has the same parameters as pair_pfet_2d.
 
-In a run of `taskset -c 0,1 signoff run signoff/primitives.toml` on 2026-12-20, all 141 tiled cells and the decap unit passed drc and pex, and all but the six rings passed lvs. The rings fail lvs for the reason given under Specification and sign-off. The run took 313 s on two cores, of which drc, lvs and pex took 192 s and the benches 77 s.
+In a run of `taskset -c 0,1 signoff run signoff/primitives.toml` on 2026-12-20, all 150 tiled cells and the decap unit passed drc, lvs and pex, and the run ended with SIGNOFF PASS. It took 301 s on two cores, and drc, lvs and pex were done after 178 s. The ring sets of primitives/ measured as follows.
+
+| Ring | Guards | Area (um2) |
+|---|---|---|
+| ptap_ring_small | pair_nfet_abba | 40.04 |
+| ptap_ring_wide | pair_pfet_2d, 12 um wide inside | 128.04 |
+| ptap_ring_large | latch_pair_8 | 72.54 |
+| dnwell_ring_small | pair_nfet_abba | 87.74 |
+| dnwell_ring_wide | mirror_1to4, 8 um tall inside | 179.34 |
+| dnwell_ring_large | latch_pair_8 | 135.24 |
 
 ## Testbenches
 
@@ -209,7 +227,7 @@ tests/bench.test runs the balance and mirror decks on stand-in cells of known id
 
 The specification is signoff/primitives.limits.toml for the primitive library and signoff/iq_divider.limits.toml for the divider. Both are copied unchanged from the project's locked specification and must not be edited. signoff/primitives.toml includes the first and lists the cells that are built.
 
-The p-tap rings hold no device, and the sign-off's LVS fails every analog cell whose schematic holds none. Their LVS items are therefore listed in signoff/pending as a fault of the command, and tests/ring.test stands in: it extracts each ring with Magic and requires one net, vss, and no device.
+Every ring in primitives/ and in the sweep guards a tiled pair, latch pair or mirror, so LVS compares real devices inside a real ring. The sign-off's LVS fails every analog cell whose schematic holds no device, so a ring without contents is not listed in the sign-off. tests/ring.test tiles such rings instead (both kinds at the smallest size, with unequal sides, and a deep n-well ring with its p-well on a port named vsub), extracts them with Magic and requires exactly the ring's ports and no device. It also extracts every listed ring. In each deep n-well ring, every nfet must have its body on the p-well port and every pfet on vdd, and Magic's substrate node must be another node, so the p-well is shown to be isolated. In each p-tap ring the substrate node must be vss.
 
 A row of the specification that is not met yet, and a part of the library that is not built yet, is listed in signoff/pending with a short reason. signoff still runs and prints such a row. Once a row is met it must be removed from the list, and from then on a miss fails the run.
 
