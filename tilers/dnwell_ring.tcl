@@ -92,7 +92,7 @@ proc dnwell_ring::build {name args} {
 
     # keep a guarded n-well apart from the band across the p-tap ring
     set clearance [ptap_ring::clearance]
-    if {[dict size $contents] && [dict get $contents nwell]} {
+    if {$around ne "" && [ptap_ring::has_nwell $around [list [file join $folder mag] cells]]} {
         set clearance [grid::up [expr {max($clearance, [grid::rule nwell_space] - $side)}]]
     }
     lassign [ptap_ring::inner_taps dnwell_ring $params $contents $clearance] columns rows

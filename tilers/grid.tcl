@@ -79,6 +79,13 @@ proc grid::resistor_height {kind} {
     return [snap [expr {[resistor $kind body] + 2 * [resistor $kind head]}]]
 }
 
+proc grid::read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Snap to the manufacturing grid
 proc grid::snap {value} {
     variable resolution

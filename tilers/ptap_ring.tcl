@@ -42,17 +42,10 @@ proc ptap_ring::check {name options} {
     return $params
 }
 
-proc ptap_ring::read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Layer of each label in a .mag file
 proc ptap_ring::label_layers {path} {
     set layers {}
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [grid::read_file $path] \n] {
         if {[regexp {^[rf]label (\S+) .* (\S+)$} $line -> layer net] && ![dict exists $layers $net]} {
             dict set layers $net $layer
         }
@@ -80,7 +73,7 @@ proc ptap_ring::has_nwell {name folders} {
         if {$path eq ""} {
             error "no layout of $cell in [join $folders {, }]"
         }
-        set text [read_file $path]
+        set text [grid::read_file $path]
         if {[regexp {(?n)^<< nwell >>$} $text]} {
             return 1
         }
@@ -114,13 +107,11 @@ proc ptap_ring::contents {tiler around folder} {
         lassign [box values] x y
         lappend ports [list $net $x $y [dict get $layers $net]]
     }
-    select clear
     if {![llength $ports]} {
         error "$tiler: the guarded cell $around has no port"
     }
     set netlist [spice::subcircuit [file join $folder spice $around.spice] $around]
-    set nwell [has_nwell $around [list [file join $folder mag] cells]]
-    return [dict create name $around box $box ports $ports netlist $netlist nwell $nwell]
+    return [dict create name $around box $box ports $ports netlist $netlist]
 }
 
 # Clearance from a guarded cell's box to the ring, since its rails reach its box

@@ -32,12 +32,9 @@ proc spice::subcircuit {path name} {
     if {![file isfile $path]} {
         error "no netlist $path"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
     set block {}
     set inside 0
-    foreach line [split $text \n] {
+    foreach line [split [grid::read_file $path] \n] {
         if {!$inside && [string equal -nocase [lrange $line 0 1] [list .subckt $name]]} {
             set inside 1
         }
