@@ -6,7 +6,7 @@ LEAVES := $(wildcard cells/*.mag)
 TILERS := $(wildcard tilers/*.tcl)
 LAYOUTS := $(PRIMITIVES:%=build/mag/%.mag)
 
-.PHONY: all cells test unit signoff clean
+.PHONY: all cells test unit tapring signoff clean
 
 all: $(LAYOUTS) build/sweep.done
 
@@ -18,6 +18,9 @@ build/mag/%.mag: primitives/%.tcl $(TILERS) $(LEAVES)
 guarded = $(shell sed -n 's/^[a-z_]*::build .* around \([a-z0-9_]*\).*/\1/p' primitives/$(1).tcl)
 $(foreach primitive,$(PRIMITIVES),$(foreach cell,$(call guarded,$(primitive)),$(eval build/mag/$(primitive).mag: build/mag/$(cell).mag)))
 
+# Primitives that guard a cell with a ring
+GUARDED := $(strip $(foreach primitive,$(PRIMITIVES),$(if $(call guarded,$(primitive)),$(primitive))))
+
 # Tile the fixed parameter sweep of every tiler, beside the primitives
 build/sweep.done: sweep/sets.tcl $(TILERS) $(LEAVES)
 	$(MAGIC_RUN) $<
@@ -26,6 +29,10 @@ build/sweep.done: sweep/sets.tcl $(TILERS) $(LEAVES)
 # Redraw the committed leaf cells
 cells:
 	$(MAGIC_RUN) cells/leaf.tcl ARUTILE_OUT=cells
+
+# Check the tap rings and supply metal of the guarded primitives
+tapring: $(LAYOUTS)
+	$(MAGIC_RUN) checks/tap_ring.tcl ARUTILE_OUT=build/tap_ring "ARUTILE_CELLS=$(GUARDED)"
 
 unit: all
 	tclsh tests/all.tcl

@@ -1,65 +1,16 @@
 # Device centroids of tiled pairs
 
+source [file join [file dirname [info script]] mag.tcl]
+
 namespace eval centroid {
     # coincidence tolerance, um
     variable tolerance 0.001
-    # Magic lambda of sky130A, um
-    variable lambda 0.01
     variable leaves cells
 }
 
 # Read the parts of a .mag file that the check needs
 proc centroid::read_mag {path} {
-    variable lambda
-    if {![file isfile $path]} {
-        error "centroid: no layout $path"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-    if {[lindex $lines 0] ne "magic"} {
-        error "centroid: $path is not a Magic layout"
-    }
-    if {[lindex $lines 1] ne "tech sky130A"} {
-        error "centroid: $path is not drawn in sky130A: [lindex $lines 1]"
-    }
-
-    set scale $lambda
-    set layer {}
-    set uses {}
-    set rects {}
-    set properties {}
-    set use {}
-    foreach line [lrange $lines 2 end] {
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
-            set scale [expr {$lambda * double($numerator) / $denominator}]
-        } elseif {[regexp {^<< (\S+) >>$} $line -> layer]} {
-            continue
-        } elseif {[regexp {^use (\S+) +(\S+)} $line -> cell instance]} {
-            set use [list $cell $instance]
-        } elseif {[string match "use *" $line]} {
-            error "centroid: $path has a use line without an instance name: $line"
-        } elseif {[string match "transform *" $line]} {
-            set numbers [lrange $line 1 end]
-            if {[llength $numbers] != 6 || ![string is list $numbers] || [lsearch -not -regexp $numbers {^-?\d+$}] >= 0} {
-                error "centroid: $path has a garbled transform: $line"
-            }
-            if {$use eq ""} {
-                error "centroid: $path has a transform outside a use: $line"
-            }
-            lappend uses [list {*}$use $numbers]
-            set use {}
-        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-            dict lappend rects $layer [list $x1 $y1 $x2 $y2]
-        } elseif {[regexp {^string (\S+) (.*)$} $line -> key value]} {
-            dict set properties $key $value
-        }
-    }
-    return [dict create scale $scale uses $uses rects $rects properties $properties]
+    return [mag::read centroid $path]
 }
 
 # Centre of the gate of a leaf finger, in the leaf's own units
@@ -96,7 +47,7 @@ proc centroid::fingers_of {mag} {
     set scale [dict get $mag scale]
     set fingers {}
     foreach use [dict get $mag uses] {
-        lassign $use cell instance transform
+        lassign $use cell instance folder transform
         if {![regexp {^([ab])_\d+_\d+$} $instance -> device]} {
             continue
         }

@@ -10,6 +10,7 @@ if {[info exists ::env(ARUTILE_MAG)]} {
     set folder $::env(ARUTILE_MAG)
 }
 file mkdir $out
+addpath build/mag
 foreach name $::env(ARUTILE_CELLS) {
     load [file join $folder $name]
     flatten ${name}_flat

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below carries forward the ten findings of "Design review of the first plan", with the failing case, its severity, the fix that the arutile architecture now holds, and the test or run that covers it. So far the leaf cells, the pair, latch pair, mirror, resistor pair, p-tap ring, deep n-well ring and inverter chain tilers, the centroid test with its planted fault, and the balance, mirror and chain testbenches are built. The chain bench covers finding 10 for the driver alone. The other findings concern the sizing script, the lo bench, the tap ring check, the block layout and the CI time, so each of those rows names the check that will cover it and says that it is not built yet.
+The table below carries forward the ten findings of "Design review of the first plan", with the failing case, its severity, the fix that the arutile architecture now holds, and the test or run that covers it. So far the leaf cells, the pair, latch pair, mirror, resistor pair, p-tap ring, deep n-well ring and inverter chain tilers, the centroid test and the tap ring check with their planted faults, and the balance, mirror and chain testbenches are built. The chain bench covers finding 10 for the driver alone, and the tap ring check covers finding 4 on the rings of the library. The other findings concern the sizing script, the lo bench, the block layout and the CI time, so each of those rows names the check that will cover it and says that it is not built yet.
 
 Findings of the first plan
 --------------------------
@@ -34,7 +34,7 @@ Findings of the first plan
      - Tagging every pair as sensitive, converter pairs and bias mirror included, while only the latches are ringed makes the clean block fail its own tap ring check. The ring fault then cannot count as a catch.
      - Costs a day
      - Tag only cells that carry a matched small signal (latch, clock and converter input pairs). Every tagged instance sits inside a closed ring, a ring may hold several, and the check lists each instance with its ring.
-     - The tap ring check on the clean block and under the ring_segment_deleted fault. Not built yet. The pair and latch pair tilers already tag their cells through the parameter ``sensitive``, which is on by default because they serve as latch, clock and converter input pairs. The mirror and resistor pair tilers leave it off, because they carry a bias or a load, and neither ring tiler ever tags its ring. A guarded cell keeps its own tag.
+     - The tap ring check (checks/tap_ring.tcl) and its ring_segment_deleted fault. tests/tap_ring.test runs the check on every ring of the primitives and the sweep, each of which lists its sensitive instance with its ring, and on drawn cases: two sensitive instances in one ring, one instance in each of two rings and in nested rings (each in both orders), a gap of one grid step, a ring one grid step inside its instance and an instance with no ring, which fail. The fault leaves out one tap of every p-tap ring, and the sign-off requires the check to report the gap in ptap_ring_small. The check on the clean block is not run yet, because the block is not laid out. The pair and latch pair tilers already tag their cells through the parameter ``sensitive``, which is on by default because they serve as latch, clock and converter input pairs. The mirror and resistor pair tilers leave it off, because they carry a bias or a load, and neither ring tiler ever tags its ring. A guarded cell keeps its own tag.
    * - 5
      - A symmetric latch starts only from round-off, 2.2 to 9.3 ns to 90 % swing at tt, so an early window measures start-up. An ``.ic`` on a missing net is dropped with only a warning, and under a layout fault signoff reaches only labelled nets.
      - Fails rows on the schematic sign-off
@@ -89,4 +89,4 @@ A second review of the plan raised two cases. Both were worked by reading the pl
      - The via stack from the ring's metal1 vss to the metal3 vss strap is missing. Magic joins every p-tap through one substrate node, so the net still extracts as vss, LVS matches, the simulation sees an ideal short and the ring check passes. A missing vdd connection hides behind the n-well taps in the same way.
      - Costs headroom on silicon. About 0.64 mA returns through the substrate, which is 64 mV at 100 ohm against 1.6 mV of margin.
      - The tap ring check extracts a copy with the tap contacts removed and requires the metal of every ring and of every supply-connected device terminal to reach its vdd or vss pin.
-     - Not built yet. Listed in signoff/pending as arutile:proof:tap_ring_check:supply_metal_path.
+     - The tap ring check extracts each layout with its tap contacts and without them and requires every tap and every gate, source and drain on a supply to stay on its pin. tests/tap_ring.test draws a ring whose via stack to a metal2 vss pin is missing. It extracts to the same netlist as the ring with the via stack, so LVS cannot tell them apart, and the check fails it, naming vss. The check passes on every ring of the primitives and the sweep. It found that the deep n-well ring around a chain reached vdd at its n-taps only through the wells, and the ring tiler now straps the chain's vdd to the n-tap band in metal2. The block is not laid out yet.

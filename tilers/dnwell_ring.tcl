@@ -80,6 +80,35 @@ proc dnwell_ring::well_ring {outer_width outer_height} {
     return [list [expr {$start + $step / 2.0}] [expr {$near + $side / 2.0}]]
 }
 
+# Join each metal1 vdd port of the guarded cell to the nearer n-tap row
+# The guarded cell's n-well sits on the deep n-well, so without this strap the
+# ring's n-taps would reach vdd only through the wells. The strap runs in metal2
+# over the p-tap ring, with a via at each end.
+proc dnwell_ring::join_vdd {contents inner outer_height} {
+    variable tap_inset
+    lassign [ptap_ring::offset $contents $inner] dx dy
+    lassign $inner left bottom right upper
+    set side [grid::frame tap_height]
+    set half [expr {[grid::rule via1] / 2.0 + [grid::rule via1_end]}]
+    set index 0
+    foreach port [dict get $contents ports] {
+        lassign $port net x y layer
+        if {$net ne "vdd" || $layer ne "metal1"} {
+            continue
+        }
+        set x [expr {$x + $dx}]
+        set y [expr {$y + $dy}]
+        set row [expr {$tap_inset + $side / 2.0}]
+        if {$y > ($bottom + $upper) / 2.0} {
+            set row [expr {$outer_height - $row}]
+        }
+        grid::place_origin via_m1_m2 vdd_port_$index $x $y
+        grid::place_origin via_m1_m2 vdd_row_$index $x $row
+        grid::paint metal2 [expr {$x - $half}] [expr {min($y, $row) - $half}] [expr {$x + $half}] [expr {max($y, $row) + $half}]
+        incr index
+    }
+}
+
 proc dnwell_ring::build {name args} {
     variable band
     variable dnwell_inset
@@ -115,6 +144,7 @@ proc dnwell_ring::build {name args} {
     set nets {}
     if {[dict size $contents]} {
         set nets [ptap_ring::guard $contents $inner $body]
+        join_vdd $contents $inner $outer_height
     }
     set ports $nets
     if {$body ni $nets} {

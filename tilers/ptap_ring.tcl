@@ -173,6 +173,14 @@ proc ptap_ring::draw {prefix x y columns rows} {
     return [list $left $bottom $right $upper]
 }
 
+# Offset that centres the guarded cell in an inner area
+proc ptap_ring::offset {contents inner} {
+    lassign $inner left bottom right upper
+    lassign [dict get $contents box] x1 y1 x2 y2
+    return [list [grid::snap [expr {($left + $right - $x1 - $x2) / 2.0}]] \
+        [grid::snap [expr {($bottom + $upper - $y1 - $y2) / 2.0}]]]
+}
+
 # Place the guarded cell in the middle of an inner area and label its ports here
 # The ports are labelled again in the ring so that they are ports of the ring's
 # top cell. A rail on the ring's net that runs along the cell's bottom is
@@ -181,8 +189,7 @@ proc ptap_ring::draw {prefix x y columns rows} {
 proc ptap_ring::guard {contents inner ring_net} {
     lassign $inner left bottom right upper
     lassign [dict get $contents box] x1 y1 x2 y2
-    set dx [grid::snap [expr {($left + $right - $x1 - $x2) / 2.0}]]
-    set dy [grid::snap [expr {($bottom + $upper - $y1 - $y2) / 2.0}]]
+    lassign [offset $contents $inner] dx dy
     grid::place_origin [dict get $contents name] guarded $dx $dy
 
     set nets {}

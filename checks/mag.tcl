@@ -1,0 +1,81 @@
+# Magic layout reader of the checks
+
+namespace eval mag {
+    # Magic lambda of sky130A, nm
+    variable lambda 10
+}
+
+# Read a .mag file: scale in um and nm per unit, uses, rectangles by layer and properties
+# Every line must be one that the checks understand, so that a file they would
+# misread fails instead. Arrayed uses are refused for the same reason.
+proc mag::read {who path} {
+    variable lambda
+    if {![file isfile $path]} {
+        error "$who: no layout $path"
+    }
+    set lines [split [read_file $path] \n]
+    if {[lindex $lines 0] ne "magic"} {
+        error "$who: $path is not a Magic layout"
+    }
+    if {[lindex $lines 1] ne "tech sky130A"} {
+        error "$who: $path is not drawn in sky130A: [lindex $lines 1]"
+    }
+
+    set nm $lambda
+    set layer {}
+    set uses {}
+    set rects {}
+    set properties {}
+    set use {}
+    set number 2
+    foreach line [lrange $lines 2 end] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            if {$denominator == 0 || ($lambda * $numerator) % $denominator} {
+                error "$who: $path has a scale off the 1 nm grid: $line"
+            }
+            set nm [expr {$lambda * $numerator / $denominator}]
+        } elseif {[regexp {^<< (\S+) >>$} $line -> layer]} {
+            if {$layer eq "end"} {
+                break
+            }
+        } elseif {[regexp {^use (\S+) +(\S+)(?: +(\S+))?$} $line -> cell instance folder]} {
+            set use [list $cell $instance $folder]
+        } elseif {[string match "use *" $line]} {
+            error "$who: $path has a use line without an instance name: $line"
+        } elseif {[string match "array *" $line]} {
+            error "$who: $path has an arrayed use, which the checks do not read: $line"
+        } elseif {[string match "transform *" $line]} {
+            set numbers [lrange $line 1 end]
+            if {[llength $numbers] != 6 || ![string is list $numbers] || [lsearch -not -regexp $numbers {^-?\d+$}] >= 0} {
+                error "$who: $path has a garbled transform: $line"
+            }
+            if {$use eq ""} {
+                error "$who: $path has a transform outside a use: $line"
+            }
+            lappend uses [list {*}$use $numbers]
+            set use {}
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            dict lappend rects $layer [list $x1 $y1 $x2 $y2]
+        } elseif {[regexp {^string (\S+) (.*)$} $line -> key value]} {
+            dict set properties $key $value
+        } elseif {![regexp {^(timestamp -?\d+|box( -?\d+){4}|[rf]label .*|port .*)$} $line]} {
+            error "$who: $path line $number is not read: $line"
+        }
+    }
+    if {$use ne ""} {
+        error "$who: $path has a use of [lindex $use 0] without a transform"
+    }
+    return [dict create scale [expr {$nm / 1000.0}] nm $nm uses $uses rects $rects properties $properties]
+}
+
+proc mag::read_file {path} {
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+    return $text
+}

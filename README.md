@@ -32,6 +32,7 @@ You run everything from the top of the repository.
 |---|---|
 | `make` | Builds every layout and netlist from source into build/ (build/mag/NAME.mag and build/spice/NAME.spice), the parameter sweep included |
 | `make test` | Runs the tcltest tests in tests/, then `signoff run signoff/primitives.toml`, and prints signoff/pending and tests/misses |
+| `make tapring` | Runs the tap ring check on every ring in primitives/, writing its extractions into build/tap_ring |
 | `make cells` | Redraws the committed leaf cells in cells/ from cells/leaf.tcl |
 
 A ring in primitives/ is tiled after the cell it guards, because `make` reads the `around` parameter of its call. The leaf cells are committed, so you only need `make cells` after you change cells/leaf.tcl. Commit the redrawn cells together with the script. Everything in build/ is generated and is not committed.
@@ -104,7 +105,7 @@ The `resistor_pair` tiler draws two matched resistors of series segments, interl
 
 The `ptap_ring` tiler draws a closed p-tap ring on vss. You give it a cell to guard with `around NAME`, which must already be tiled into build/mag with its netlist in build/spice. The cell is placed in the middle of the ring, and the inner size is the cell's bounding box with 0.15 um of clearance on every side (the metal1 spacing, because the rails of a tiled cell reach its box), rounded up to the 0.5 um tap pitch. A larger width or height can be given, and a smaller one is refused. Every port of the guarded cell is labelled again in the ring's top cell, so the ring's ports are the cell's ports with vss added where the cell has none. Where the cell's own vss rail runs along its bottom tap row, a metal1 strap joins it to the ring, so the cell does not reach the ring only through the substrate. The netlist of a guarded ring holds the guarded cell's subcircuit and one instance of it. A ring without contents is still allowed for use in a block, and then you must give its inner width and height.
 
-The `dnwell_ring` tiler isolates a cell's nfets from the substrate. A deep n-well lies under the whole guarded area. A closed n-well band 1.5 um wide runs over its edge, with the deep n-well starting 0.45 um inside the band's outer edge, so the band encloses the deep n-well's edge by 0.45 um outside and 1.05 um inside (0.4 and 1.03 um are needed). n-taps on vdd run along all four sides of the band, with diffusion and metal1 joined at the corners. Just inside the band a closed p-tap ring ties the isolated p-well to its own port, body (vss by default). The p-ring's diffusion stands 0.18 um inside its outer edge, over the 0.13 um that p+ tap needs from n-well. The guarded cell is placed and labelled as in the p-tap ring, and its taps then lie on the isolated p-well, so body must be one of its ports. A cell with no such port (a pfet pair, whose rail is vdd) is refused. Where the guarded cell draws n-well (a chain), its clearance grows to 0.7 um, so that its n-well keeps the 1.27 um n-well spacing from the band across the p-tap ring. Its n-well then joins the deep n-well, and its pfets share the ring's vdd. The ring adds 4.2 um to each dimension of the p-ring's inner area. Another n-well must stay 4.5 um from the deep n-well, that is 4.05 um from the ring's outer edge, and another deep n-well 6.3 um from it. These spacings lie outside the cell, so you keep them when you place it. Magic extracts the isolated p-well as a node of its own, and the substrate outside the ring is left untapped by the cell.
+The `dnwell_ring` tiler isolates a cell's nfets from the substrate. A deep n-well lies under the whole guarded area. A closed n-well band 1.5 um wide runs over its edge, with the deep n-well starting 0.45 um inside the band's outer edge, so the band encloses the deep n-well's edge by 0.45 um outside and 1.05 um inside (0.4 and 1.03 um are needed). n-taps on vdd run along all four sides of the band, with diffusion and metal1 joined at the corners. Just inside the band a closed p-tap ring ties the isolated p-well to its own port, body (vss by default). The p-ring's diffusion stands 0.18 um inside its outer edge, over the 0.13 um that p+ tap needs from n-well. The guarded cell is placed and labelled as in the p-tap ring, and its taps then lie on the isolated p-well, so body must be one of its ports. A cell with no such port (a pfet pair, whose rail is vdd) is refused. Where the guarded cell draws n-well (a chain), its clearance grows to 0.7 um, so that its n-well keeps the 1.27 um n-well spacing from the band across the p-tap ring. Its n-well then joins the deep n-well, and its pfets share the ring's vdd. Each vdd port of the guarded cell on metal1 is joined to the nearer n-tap row by a metal2 strap over the p-tap ring, with a via at each end, so that the ring's n-taps do not reach vdd only through the wells. The ring adds 4.2 um to each dimension of the p-ring's inner area. Another n-well must stay 4.5 um from the deep n-well, that is 4.05 um from the ring's outer edge, and another deep n-well 6.3 um from it. These spacings lie outside the cell, so you keep them when you place it. Magic extracts the isolated p-well as a node of its own, and the substrate outside the ring is left untapped by the cell.
 
 Neither ring is ever tagged sensitive, and a guarded cell keeps its own tag, because the ring only places it and does not change it.
 
@@ -222,6 +223,33 @@ signoff sim signoff/primitives.toml chain --corner tt
 tests/chain.test runs the chain bench on a stand-in chain of two switches and resistors, whose edges are R C ln 4 by hand, with a rise just past the 150 ps limit and with rise and fall unequal in both orders. It then runs the bench on the schematic of chain_4 at tt and measures the same edges again from chain.data by linear interpolation, which must agree with the printed figures within 1 ps. A 10 to 90 % window differs by over 1 ps on the stand-in, and the rise and fall of the real chain differ by over 2 ps, so a wrong window or a swapped edge would show.
 
 tests/bench.test runs the balance and mirror decks on stand-in cells of known ideal value, and tests/extracted.test compares their readings at tt with hand values: the drain capacitance of pair_nfet_abba from its diffusion area, perimeters and overlap with the kit's junction coefficients plus the wiring that Magic extracts, and the ratio of each mirror without mismatch with its width ratio. Because the sign-off's LVS does not compare resistor bodies, the same test also extracts each resistor pair and holds the length of every segment to the schematic's l=5.2.
+
+## Tap ring check
+
+checks/tap_ring.tcl checks that every instance of a cell tagged sensitive sits inside a closed p-tap ring, and that the supplies reach their pins in metal. It runs in Magic on layouts in build/mag, or in the folder that ARUTILE_MAG names:
+
+```
+tclsh tilers/magic.tcl checks/tap_ring.tcl ARUTILE_OUT=build/tap_ring ARUTILE_CELLS="ptap_ring_small dnwell_ring_large"
+```
+
+The check reads each layout and the cells below it from their .mag files and finds every instance, at any depth, whose cell has the property `sensitive 1`. A ring is p-tap diffusion under metal1 (psubdiff or its contacts, under metal1, mcon or via1), and it must run unbroken all round the instance's bounding box. Pieces that only touch at a corner do not close a ring, because they are not joined. The instance's own tap rows never count as its ring, and no ring piece may lie inside its box. One ring may hold several sensitive instances, and of nested rings the inner one is listed. Every point of the ring's diffusion must lie within 0.75 um of one of the ring's own contact stacks (a tap contact with an mcon over it). Every ring of the tilers reaches 0.586 um, at its corners. By hand, a ring of these taps that lacks the contacts of three taps in a row would reach 0.916 um, half the 1.83 um between the contacts on either side. The distance is found to 1 nm by sampling each part of the ring and halving every part that could still hold a farther point. A layout whose top cell is tagged sensitive fails, because no ring inside it can enclose it.
+
+Extraction cannot show an open ring, because Magic joins every p-tap through the substrate node. For the same reason a ring or a rail whose metal path to its pin is missing still extracts to the right netlist and passes LVS. The check therefore flattens two copies of the layout, labels the metal1 over every tap contact stack, p-taps and n-taps alike, and extracts one copy as drawn and one with every tap contact erased. Each tap must be on a pin in the first copy and on the same pin in the second. Every gate, source and drain that is on one of those supply pins in the first copy must be on it in the second. A supply that reaches its pin only through the substrate or a well fails, with the pin, the number of taps, the cell that drew them and the place of the first.
+
+Each failure is printed with the instance's name and the place of the gap, and the run ends with an error when any layout fails. Arrayed uses and lines of a .mag or .ext file that the check does not read are refused, not skipped.
+
+The check runs on every ring of primitives/ and of the sweep in tests/tap_ring.test, and on the rings of primitives/ under `make tapring`. In a run of `make tapring` on 2026-12-20, which took 9.5 s, every ring of primitives/ passed as follows.
+
+| Ring | Sensitive instance | Farthest from a contact | Tap contacts | Supply terminals | Time |
+|---|---|---|---|---|---|
+| ptap_ring_small | guarded (pair_nfet_abba) | 0.586 um | 66 | 4 on vss | 0.9 s |
+| ptap_ring_wide | guarded (pair_pfet_2d) | 0.586 um | 109 | 8 on vdd and vss | 1.7 s |
+| ptap_ring_large | guarded (latch_pair_8) | 0.586 um | 102 | 4 on vss | 1.5 s |
+| dnwell_ring_small | guarded (pair_nfet_abba) | 0.586 um | 124 | 4 on vdd and vss | 1.3 s |
+| dnwell_ring_wide | none, since mirror_1to4 is not tagged | not judged | 204 | 16 on vdd and vss | 1.2 s |
+| dnwell_ring_large | guarded (latch_pair_8) | 0.586 um | 180 | 4 on vdd and vss | 1.6 s |
+
+The supply terminals are the gates and diffusions of the dummies, which sit on the rail. The sign-off's ring_segment_deleted fault leaves out one tap of every p-tap ring and requires `make tapring` to report the gap in ptap_ring_small. The test also tiles two rings around pair_nfet_abba with a metal2 vss pin, one joined to the pin by a via stack and one without it (tests/cases/tap_ring_via.tcl). Both extract to the same netlist, and only the first passes.
 
 ## Specification and sign-off
 
