@@ -17,7 +17,7 @@ set copied [lsort [fileutil::find $guarded {file isfile}]]
 lassign [run_magic tests/cases/bad_params.tcl ARUTILE_OUT=$out ARUTILE_GUARDED=$guarded] status output
 set refusals {}
 foreach line [split $output \n] {
-    if {[regexp {^arutile: (refused|built) ([a-z_]+):? ?(.*)$} $line -> verdict name message]} {
+    if {[regexp {^arutile: (refused|built|accepted) ([a-z_]+):? ?(.*)$} $line -> verdict name message]} {
         dict set refusals $name [list $verdict $message]
         puts "  $line"
     }
@@ -32,7 +32,7 @@ proc refusal {name} {
 
 test params-0 {the cases ran in Magic} -body {
     list $status [dict size $refusals]
-} -result {0 64}
+} -result {0 86}
 
 foreach {name pattern} {
     zero_fingers {pair: fingers must be a whole number of at least 1 a device, not '0'}
@@ -96,6 +96,21 @@ foreach {name pattern} {
     chain_garbled {chain: stage 1 nfet width must be a positive number of um, not 'one'}
     chain_unknown {chain: unknown parameter 'length'}
     chain_kit {kit 'nokit' is not drawn here*}
+    ring_huge {ptap_ring: a ring without contents needs its inner height}
+    ring_huge_height {ptap_ring: the cell would be about 1000000001.20 x 6.20 um, 6200000007 um2, over the 40000 um2 that a tiled cell may take}
+    chain_huge {chain: the cell would be about 250005.50 x 6.70 um, 1675037 um2, over the 40000 um2 that a tiled cell may take}
+    latch_huge {latch_pair: the cell would be about 1000002.00 x 3.40 um, 3400007 um2, over the 40000 um2 that a tiled cell may take}
+    pair_huge {pair: the cell would be about 1000002.00 x 3.40 um, 3400007 um2, over the 40000 um2 that a tiled cell may take}
+    mirror_huge {mirror: the cell would be about 160004.00 x 4.40 um, 704018 um2, over the 40000 um2 that a tiled cell may take}
+    resistor_huge {resistor_pair: the cell would be about 240002.50 x 11.40 um, 2736028 um2, over the 40000 um2 that a tiled cell may take}
+    pair_past_bound {pair: the cell would be about 11766.00 x 3.40 um, 40004 um2, over *}
+    latch_past_bound {latch_pair: the cell would be about 11766.00 x 3.40 um, 40004 um2, over *}
+    mirror_past_bound {mirror: the cell would be about 9092.00 x 4.40 um, 40005 um2, over *}
+    resistor_past_bound {resistor_pair: the cell would be about 3509.00 x 11.40 um, 40003 um2, over *}
+    chain_past_bound {chain: the cell would be about 5970.50 x 6.70 um, 40002 um2, over *}
+    ring_past_bound {ptap_ring: the cell would be about 200.70 x 199.70 um, 40080 um2, over *}
+    dnwell_past_bound {dnwell_ring: the cell would be about 200.70 x 199.70 um, 40080 um2, over *}
+    ring_around_past_bound {ptap_ring: the cell would be about 200.70 x 199.70 um, 40080 um2, over *}
 } {
     test params-$name "refused: $name" -body {
         refusal $name
@@ -108,21 +123,91 @@ test params-chain_unbalanced {refused: chain_unbalanced} -body {
     list $verdict [string equal $message "chain: stages must be a list of \{Wn Wp\} in um, not '\{0.5 2.5'"]
 } -result {refused 1}
 
-# A size just at what the guarded cell needs is tiled
-foreach name {ring_at_limit dnwell_at_limit} {
+# A size just at what the guarded cell needs is tiled, and so are rings at the bound
+foreach name {ring_at_limit dnwell_at_limit ring_at_bound dnwell_at_bound} {
     test params-$name "tiled: $name" -body {
         lindex [refusal $name] 0
     } -result built
 }
 
+# Hand values at the bound of 40000 um2: an abab nfet pair of W 1 um is
+# 1.55 um plus 1 um a finger long, 2 um more once its taps are rounded up,
+# and 3.4 um tall, so 11762 fingers take 39995.6 um2; a 1:5679 mirror is
+# 9090 um by 4.4 um; 1460 resistor segments are 3506.5 um by 11.4 um; and a
+# chain whose second nfet is 23858 um wide is 5970 um by 6.7 um
+foreach name {pair_at_bound latch_at_bound mirror_at_bound resistor_at_bound chain_at_bound} {
+    test params-$name "accepted by the check: $name" -body {
+        lindex [refusal $name] 0
+    } -result accepted
+}
+
 test params-nothing-written {no refused call wrote a file} -body {
     set written [lsort [fileutil::find $guarded {file isfile}]]
     set tiled {}
-    foreach name {ring_at_limit dnwell_at_limit} {
+    foreach name {ring_at_limit dnwell_at_limit ring_at_bound dnwell_at_bound} {
         lappend tiled [file join $guarded mag $name.mag] [file join $guarded spice $name.spice]
     }
     list [fileutil::find $out {file isfile}] [expr {$written eq [lsort [concat $copied $tiled]]}]
 } -result {{} 1}
+
+# The frame that the bound is applied to, against the drawn cells: the
+# n-well of a pfet cell overhangs it by 0.2 um at both ends, and a ring's frame
+# is its p-ring's inner area with the ring's border around it
+source checks/tap_ring.tcl
+foreach library {grid spice pair latch_pair mirror resistor_pair ptap_ring dnwell_ring chain} {
+    source [file join tilers $library.tcl]
+}
+
+test params-bound-at {a frame of exactly 40000 um2 is accepted} -body {
+    grid::check_bound probe 200 200
+} -result {}
+
+test params-bound-past {a frame just over 40000 um2 is refused, whichever side is longer} -body {
+    list [catch {grid::check_bound probe 200.01 200} first] [catch {grid::check_bound probe 200 200.01} second] $first
+} -result {1 1 {probe: the cell would be about 200.01 x 200.00 um, 40002 um2, over the 40000 um2 that a tiled cell may take}}
+
+proc estimate {tiler options mag} {
+    set params [dict merge [set ${tiler}::defaults] $options]
+    switch -- $tiler {
+        pair - latch_pair {
+            dict with params {}
+            return [pair::extent $pattern $fingers $width $length]
+        }
+        mirror {
+            set params [mirror::check estimate $options]
+            dict with params {}
+            return [pair::extent abab [expr {$input + $output}] $width $length]
+        }
+        resistor_pair {
+            dict with params {}
+            return [resistor_pair::extent $resistor $segments]
+        }
+        chain {
+            return [chain::extent [dict get [chain::check estimate $options] fingers]]
+        }
+        ptap_ring - dnwell_ring {
+            set border [expr {$tiler eq "ptap_ring" ? 0.6 : 2.1}]
+            lassign [dict get $mag properties inner] left bottom right upper
+            return [list [expr {$right - $left + 2 * $border}] [expr {$upper - $bottom + 2 * $border}]]
+        }
+    }
+}
+
+test params-frame {the estimated frame of every primitive and sweep set matches its drawn box} -body {
+    set wrong {}
+    set sets [dict merge [primitive_parameters] [sweep_parameters]]
+    dict for {name entry} $sets {
+        set path build/mag/$name.mag
+        lassign [dict get [tap_ring::read_layout $path] bbox] x1 y1 x2 y2
+        lassign [estimate [dict get $entry tiler] [dict get $entry params] [mag::read params $path]] width height
+        set over_x [expr {($x2 - $x1) / 1000.0 - $width}]
+        set over_y [expr {($y2 - $y1) / 1000.0 - $height}]
+        if {$over_x < -1e-6 || $over_x > 0.4 + 1e-6 || abs($over_y) > 1e-6} {
+            lappend wrong "$name: drawn [expr {($x2 - $x1) / 1000.0}] x [expr {($y2 - $y1) / 1000.0}] um, estimated $width x $height um"
+        }
+    }
+    list [dict size $sets] [join $wrong \n]
+} -result {150 {}}
 
 file delete -force $out $guarded
 cleanupTests

@@ -86,7 +86,34 @@ proc chain::check {name options} {
         lappend split $sides
     }
     dict set params fingers $split
+    grid::check_bound chain {*}[extent $split]
     return $params
+}
+
+# Frame of the stages and tap rows, width and height in um, from each stage's
+# leaf width and finger count on both sides
+proc chain::extent {fingers} {
+    variable lengths
+    variable lead
+    variable stage_gap
+    variable row_gap
+    set end [grid::frame end_width]
+    set x 0
+    set tallest {nfet 0 pfet 0}
+    foreach stage $fingers {
+        set right 0
+        foreach device {nfet pfet} side $stage {
+            lassign $side leaf count
+            set pitch [grid::finger_pitch [dict get $lengths $device]]
+            set right [expr {max($right, $lead + $count * $pitch + $end)}]
+            dict set tallest $device [expr {max([dict get $tallest $device], [grid::cell_height $leaf])}]
+        }
+        set x [expr {$x + $right + $stage_gap}]
+    }
+    set step [grid::frame tap_length]
+    set taps [expr {ceil($x / $step - 1e-6) * $step}]
+    set height [expr {2 * [grid::frame tap_height] + [dict get $tallest nfet] + $row_gap + [dict get $tallest pfet]}]
+    return [list $taps $height]
 }
 
 # Draw one row of a stage: fingers, end column, rail ties and the drain track

@@ -124,7 +124,7 @@ proc dnwell_ring::build {name args} {
     if {$around ne "" && [ptap_ring::has_nwell $around [list [file join $folder mag] cells]]} {
         set clearance [grid::up [expr {max($clearance, [grid::rule nwell_space] - $side)}]]
     }
-    lassign [ptap_ring::inner_taps dnwell_ring $params $contents $clearance] columns rows
+    lassign [ptap_ring::inner_taps dnwell_ring $params $contents $clearance [expr {$side + $band}]] columns rows
     set inner_width [expr {$columns * $step}]
     set inner_height [expr {$rows * $step}]
     set outer_width [grid::snap [expr {$inner_width + 2 * ($side + $band)}]]

@@ -36,6 +36,10 @@ namespace eval grid {
 
     # the only kit these cells are drawn for
     variable kit sky130A
+
+    # largest frame of a tiled cell, um2: twice the divider's area limit, so
+    # that a ring around the whole divider fits whatever its aspect ratio
+    variable bound 40000
 }
 
 proc grid::rule {name} {
@@ -213,6 +217,15 @@ proc grid::port {name index x y {layer metal1}} {
     box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     label $name c $layer
     ::magic::port make $index
+}
+
+# Refuse a cell whose frame, estimated from its parameters, is over the bound
+proc grid::check_bound {tiler width height} {
+    variable bound
+    set area [expr {$width * $height}]
+    if {$area > $bound + 1e-6} {
+        error "$tiler: the cell would be about [format %.2f $width] x [format %.2f $height] um, [format %.0f $area] um2, over the $bound um2 that a tiled cell may take"
+    }
 }
 
 proc grid::check_kit {asked} {

@@ -24,6 +24,8 @@ proc mirror::check {name options} {
     if {[catch {pair::check $name $pair_options} message]} {
         error [regsub {^pair:} $message {mirror:}]
     }
+    set units [expr {[dict get $params input] + [dict get $params output]}]
+    grid::check_bound mirror {*}[pair::extent abab $units [dict get $params width] [dict get $params length]]
     return $params
 }
 

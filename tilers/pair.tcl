@@ -59,7 +59,19 @@ proc pair::check {name options} {
             error "pair: no leaf cell $leaf for a $device of W $width um and L $length um"
         }
     }
+    grid::check_bound pair {*}[extent $pattern $fingers $width $length]
     return $params
+}
+
+# Frame of the rows and tap rows, width and height in um
+proc pair::extent {pattern fingers width length} {
+    set rows [expr {$pattern eq "2d" ? 2 : 1}]
+    set count [expr {2 * $fingers / $rows}]
+    set row [expr {2 * [grid::dummy_width $length] + $count * [grid::finger_pitch $length] + [grid::frame end_width]}]
+    set step [grid::frame tap_length]
+    set taps [expr {ceil($row / $step - 1e-6) * $step}]
+    set height [expr {$rows * [grid::cell_height $width] + ($rows + 1) * [grid::frame tap_height]}]
+    return [list [expr {max($row, $taps)}] $height]
 }
 
 # Finger order of each row, A and B, in two-finger units that share a drain

@@ -120,7 +120,9 @@ proc ptap_ring::clearance {} {
 }
 
 # Inner size in whole taps: the asked size, or the guarded cell with clearance
-proc ptap_ring::inner_taps {tiler params contents clearance} {
+# The ring's frame, the inner size with border on every side, must keep to the
+# bound of a tiled cell.
+proc ptap_ring::inner_taps {tiler params contents clearance border} {
     dict with params {}
     set step [grid::frame tap_length]
     set need {0 0}
@@ -139,6 +141,8 @@ proc ptap_ring::inner_taps {tiler params contents clearance} {
         }
         lappend taps [expr {int(ceil($asked / $step - 1e-6))}]
     }
+    lassign $taps columns rows
+    grid::check_bound $tiler [expr {$columns * $step + 2 * $border}] [expr {$rows * $step + 2 * $border}]
     return $taps
 }
 
@@ -228,9 +232,9 @@ proc ptap_ring::build {name args} {
     set params [check $name $args]
     dict with params {}
     set contents [contents ptap_ring $around $folder]
-    lassign [inner_taps ptap_ring $params $contents [clearance]] columns rows
     set step [grid::frame tap_length]
     set side [grid::frame tap_height]
+    lassign [inner_taps ptap_ring $params $contents [clearance] $side] columns rows
     puts "arutile: ptap_ring $name: inner [grid::snap [expr {$columns * $step}]] x [grid::snap [expr {$rows * $step}]] um[expr {$around eq {} ? {} : ", around $around"}]"
 
     grid::start $name

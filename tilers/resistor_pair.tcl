@@ -25,7 +25,18 @@ proc resistor_pair::check {name options} {
     if {![file isfile [file join cells $leaf.mag]]} {
         error "resistor_pair: no leaf cell $leaf"
     }
+    grid::check_bound resistor_pair {*}[extent $resistor $segments]
     return $params
+}
+
+# Frame of the segments and tap rows, width and height in um
+proc resistor_pair::extent {resistor segments} {
+    variable tap_gap
+    set width [expr {(2 * $segments + 2) * [grid::resistor $resistor pitch]}]
+    set step [grid::frame tap_length]
+    set taps [expr {ceil($width / $step - 1e-6) * $step}]
+    set height [expr {2 * ([grid::frame tap_height] + $tap_gap) + [grid::resistor_height $resistor]}]
+    return [list [expr {max($width, $taps)}] $height]
 }
 
 # Paint a rectangle and its image turned by 180 degrees about the cell centre,

@@ -66,6 +66,32 @@ set cases [list \
     chain_unbalanced {chain::build bad_chain stages "\{0.5 2.5"} \
     chain_unknown {chain::build bad_chain length 0.5} \
     chain_kit {chain::build bad_chain kit nokit} \
+    ring_huge {ptap_ring::build t2 width 1e9} \
+    ring_huge_height {ptap_ring::build t2 width 1e9 height 5} \
+    chain_huge {chain::build c2 stages {{0.5 2.5} {1e6 1}}} \
+    latch_huge {latch_pair::build l2 fingers 1000000} \
+    pair_huge {pair::build p5 fingers 1000000} \
+    mirror_huge {mirror::build m6 ratio 1:100000} \
+    resistor_huge {resistor_pair::build r3 segments 100000} \
+    pair_past_bound {pair::build bad_pair pattern abab fingers 11764} \
+    latch_past_bound {latch_pair::build bad_latch pattern abab fingers 11764} \
+    mirror_past_bound {mirror::build bad_mirror ratio 1:5680} \
+    resistor_past_bound {resistor_pair::build bad_resistor segments 1461} \
+    chain_past_bound {chain::build bad_chain stages {{0.5 2.5} {23860 1}}} \
+    ring_past_bound {ptap_ring::build bad_ring width 199.5 height 198.5} \
+    dnwell_past_bound {dnwell_ring::build bad_dnwell width 196.5 height 195.5} \
+    ring_around_past_bound {ptap_ring::build bad_ring around pair_nfet_abba width 199.5 height 198.5 folder @guarded} \
+    ring_at_bound {ptap_ring::build ring_at_bound width 199 height 198.5 folder @guarded} \
+    dnwell_at_bound {dnwell_ring::build dnwell_at_bound width 196 height 195.5 folder @guarded} \
+]
+
+# Sets at the bound whose tiling would take long, checked but not drawn
+set checked [list \
+    pair_at_bound {pair::check pair_at_bound {pattern abab fingers 11762}} \
+    latch_at_bound {latch_pair::check latch_at_bound {pattern abab fingers 11762}} \
+    mirror_at_bound {mirror::check mirror_at_bound {ratio 1:5679}} \
+    resistor_at_bound {resistor_pair::check resistor_at_bound {segments 1460}} \
+    chain_at_bound {chain::check chain_at_bound {stages {{0.5 2.5} {23858 1}}}} \
 ]
 
 # Try each call, writing into the scratch folder or beside the guarded cells
@@ -79,5 +105,12 @@ foreach {name call} $cases {
         puts "arutile: refused $name: $message"
     } else {
         puts "arutile: built $name"
+    }
+}
+foreach {name call} $checked {
+    if {[catch $call message]} {
+        puts "arutile: refused $name: $message"
+    } else {
+        puts "arutile: accepted $name"
     }
 }

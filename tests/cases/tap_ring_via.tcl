@@ -4,8 +4,8 @@
 # the substrate, so both extract to the same netlist.
 set out $::env(ARUTILE_OUT)
 set contents [ptap_ring::contents ptap_ring pair_nfet_abba build]
-lassign [ptap_ring::inner_taps ptap_ring {width {} height {}} $contents [ptap_ring::clearance]] columns rows
 set side [grid::frame tap_height]
+lassign [ptap_ring::inner_taps ptap_ring {width {} height {}} $contents [ptap_ring::clearance] $side] columns rows
 foreach {name joined} {ring_via_joined 1 ring_via_missing 0} {
     grid::start $name
     set inner [ptap_ring::draw {} 0 0 $columns $rows]

@@ -139,12 +139,15 @@ chain::build chain_2 stages {{1 3} {4 12}}
 | resistor_pair | segments | 2 | Segments of each resistor, in series |
 | resistor_pair | sensitive | 0 | Tag for the tap ring check |
 | all | kit | sky130A | The only kit the leaf cells are drawn for |
+| all | (frame) | at most 40000 um2 | Bound on the cell's frame, estimated from the parameters before anything is drawn |
 | all | folder | build | Where mag/ and spice/ are written |
 | ptap_ring, dnwell_ring | around | none | The tiled cell to guard |
 | ptap_ring, dnwell_ring | width, height | none | Inner size of the p-tap ring in um, rounded up to the tap pitch; by default the guarded cell with its clearance; required without a guarded cell |
 | dnwell_ring | body | vss | Port of the isolated p-well |
 | chain | stages | {{0.5 2.5} {1.5 4.5} {6 17} {14 48}} | Wn and Wp of each stage in um, input stage first |
 | chain | sensitive | 0 | Tag for the tap ring check |
+
+Every tiler refuses a set whose frame would be over 40000 um2, twice the divider's area limit, so that a ring around the whole divider still fits whatever its aspect ratio. The frame is estimated from the parameters alone: the rows and tap rows of a pair, latch pair or mirror, the segments and tap rows of a resistor pair, the stages and rails of a chain, and the outer edge of a ring. A ring checks it once the inner size is known, after it has read the guarded cell and before it draws. In primitives/ and the sweep the drawn box is at most 0.4 um wider than the frame and exactly as tall (tests/params.test). The n-well of a pfet cell reaches 0.2 um past the frame at both ends, and a mirror's vss pad 0.015 um. At the bound an abab nfet pair of W 1 um and L 0.15 um holds 11762 fingers a device, a 1:N mirror of the default size 5679 output units, a resistor pair 1460 segments a side, and a p-tap ring 199 x 198.5 um inside.
 
 All ports are labelled on metal1, except the chain's in and out, which are on metal2. A ring labels the guarded cell's ports on the cell's own layers.
 
