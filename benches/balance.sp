@@ -117,6 +117,11 @@ xpair_pfet_l0p35_w2_2d_f16_a na_pair_pfet_l0p35_w2_2d_f16 mid mid mid vdd vdd pa
 xpair_pfet_l0p35_w2_2d_f16_b mid nb_pair_pfet_l0p35_w2_2d_f16 mid mid vdd vdd pair_pfet_l0p35_w2_2d_f16
 va_pair_pfet_l0p35_w2_2d_f16 na_pair_pfet_l0p35_w2_2d_f16 0 dc {vdd / 2} ac 1
 vb_pair_pfet_l0p35_w2_2d_f16 nb_pair_pfet_l0p35_w2_2d_f16 0 dc {vdd / 2} ac 1
+
+xpair_pfet_l0p35_w1_2d_f4_d2_a na_pair_pfet_l0p35_w1_2d_f4_d2 mid mid mid vdd vdd pair_pfet_l0p35_w1_2d_f4_d2
+xpair_pfet_l0p35_w1_2d_f4_d2_b mid nb_pair_pfet_l0p35_w1_2d_f4_d2 mid mid vdd vdd pair_pfet_l0p35_w1_2d_f4_d2
+va_pair_pfet_l0p35_w1_2d_f4_d2 na_pair_pfet_l0p35_w1_2d_f4_d2 0 dc {vdd / 2} ac 1
+vb_pair_pfet_l0p35_w1_2d_f4_d2 nb_pair_pfet_l0p35_w1_2d_f4_d2 0 dc {vdd / 2} ac 1
 * latch pairs: q against qb
 xlatch_pair_2_a na_latch_pair_2 mid 0 0 latch_pair_2
 xlatch_pair_2_b mid nb_latch_pair_2 0 0 latch_pair_2
@@ -132,6 +137,72 @@ xlatch_pair_8_a na_latch_pair_8 mid 0 0 latch_pair_8
 xlatch_pair_8_b mid nb_latch_pair_8 0 0 latch_pair_8
 va_latch_pair_8 na_latch_pair_8 0 dc {vdd / 2} ac 1
 vb_latch_pair_8 nb_latch_pair_8 0 dc {vdd / 2} ac 1
+
+* two-row latch pairs of the sweep, whose risers are placed by a search
+xlatch_pair_l0p15_w1_2d_f4_a na_latch_pair_l0p15_w1_2d_f4 mid 0 0 latch_pair_l0p15_w1_2d_f4
+xlatch_pair_l0p15_w1_2d_f4_b mid nb_latch_pair_l0p15_w1_2d_f4 0 0 latch_pair_l0p15_w1_2d_f4
+va_latch_pair_l0p15_w1_2d_f4 na_latch_pair_l0p15_w1_2d_f4 0 dc {vdd / 2} ac 1
+vb_latch_pair_l0p15_w1_2d_f4 nb_latch_pair_l0p15_w1_2d_f4 0 dc {vdd / 2} ac 1
+
+xlatch_pair_l0p15_w1_2d_f8_a na_latch_pair_l0p15_w1_2d_f8 mid 0 0 latch_pair_l0p15_w1_2d_f8
+xlatch_pair_l0p15_w1_2d_f8_b mid nb_latch_pair_l0p15_w1_2d_f8 0 0 latch_pair_l0p15_w1_2d_f8
+va_latch_pair_l0p15_w1_2d_f8 na_latch_pair_l0p15_w1_2d_f8 0 dc {vdd / 2} ac 1
+vb_latch_pair_l0p15_w1_2d_f8 nb_latch_pair_l0p15_w1_2d_f8 0 dc {vdd / 2} ac 1
+
+xlatch_pair_l0p15_w1_2d_f16_a na_latch_pair_l0p15_w1_2d_f16 mid 0 0 latch_pair_l0p15_w1_2d_f16
+xlatch_pair_l0p15_w1_2d_f16_b mid nb_latch_pair_l0p15_w1_2d_f16 0 0 latch_pair_l0p15_w1_2d_f16
+va_latch_pair_l0p15_w1_2d_f16 na_latch_pair_l0p15_w1_2d_f16 0 dc {vdd / 2} ac 1
+vb_latch_pair_l0p15_w1_2d_f16 nb_latch_pair_l0p15_w1_2d_f16 0 dc {vdd / 2} ac 1
+
+xlatch_pair_l0p15_w2_2d_f4_a na_latch_pair_l0p15_w2_2d_f4 mid 0 0 latch_pair_l0p15_w2_2d_f4
+xlatch_pair_l0p15_w2_2d_f4_b mid nb_latch_pair_l0p15_w2_2d_f4 0 0 latch_pair_l0p15_w2_2d_f4
+va_latch_pair_l0p15_w2_2d_f4 na_latch_pair_l0p15_w2_2d_f4 0 dc {vdd / 2} ac 1
+vb_latch_pair_l0p15_w2_2d_f4 nb_latch_pair_l0p15_w2_2d_f4 0 dc {vdd / 2} ac 1
+
+xlatch_pair_l0p15_w2_2d_f8_a na_latch_pair_l0p15_w2_2d_f8 mid 0 0 latch_pair_l0p15_w2_2d_f8
+xlatch_pair_l0p15_w2_2d_f8_b mid nb_latch_pair_l0p15_w2_2d_f8 0 0 latch_pair_l0p15_w2_2d_f8
+va_latch_pair_l0p15_w2_2d_f8 na_latch_pair_l0p15_w2_2d_f8 0 dc {vdd / 2} ac 1
+vb_latch_pair_l0p15_w2_2d_f8 nb_latch_pair_l0p15_w2_2d_f8 0 dc {vdd / 2} ac 1
+
+xlatch_pair_l0p15_w2_2d_f16_a na_latch_pair_l0p15_w2_2d_f16 mid 0 0 latch_pair_l0p15_w2_2d_f16
+xlatch_pair_l0p15_w2_2d_f16_b mid nb_latch_pair_l0p15_w2_2d_f16 0 0 latch_pair_l0p15_w2_2d_f16
+va_latch_pair_l0p15_w2_2d_f16 na_latch_pair_l0p15_w2_2d_f16 0 dc {vdd / 2} ac 1
+vb_latch_pair_l0p15_w2_2d_f16 nb_latch_pair_l0p15_w2_2d_f16 0 dc {vdd / 2} ac 1
+
+xlatch_pair_l0p5_w1_2d_f4_a na_latch_pair_l0p5_w1_2d_f4 mid 0 0 latch_pair_l0p5_w1_2d_f4
+xlatch_pair_l0p5_w1_2d_f4_b mid nb_latch_pair_l0p5_w1_2d_f4 0 0 latch_pair_l0p5_w1_2d_f4
+va_latch_pair_l0p5_w1_2d_f4 na_latch_pair_l0p5_w1_2d_f4 0 dc {vdd / 2} ac 1
+vb_latch_pair_l0p5_w1_2d_f4 nb_latch_pair_l0p5_w1_2d_f4 0 dc {vdd / 2} ac 1
+
+xlatch_pair_l0p5_w1_2d_f8_a na_latch_pair_l0p5_w1_2d_f8 mid 0 0 latch_pair_l0p5_w1_2d_f8
+xlatch_pair_l0p5_w1_2d_f8_b mid nb_latch_pair_l0p5_w1_2d_f8 0 0 latch_pair_l0p5_w1_2d_f8
+va_latch_pair_l0p5_w1_2d_f8 na_latch_pair_l0p5_w1_2d_f8 0 dc {vdd / 2} ac 1
+vb_latch_pair_l0p5_w1_2d_f8 nb_latch_pair_l0p5_w1_2d_f8 0 dc {vdd / 2} ac 1
+
+xlatch_pair_l0p5_w1_2d_f16_a na_latch_pair_l0p5_w1_2d_f16 mid 0 0 latch_pair_l0p5_w1_2d_f16
+xlatch_pair_l0p5_w1_2d_f16_b mid nb_latch_pair_l0p5_w1_2d_f16 0 0 latch_pair_l0p5_w1_2d_f16
+va_latch_pair_l0p5_w1_2d_f16 na_latch_pair_l0p5_w1_2d_f16 0 dc {vdd / 2} ac 1
+vb_latch_pair_l0p5_w1_2d_f16 nb_latch_pair_l0p5_w1_2d_f16 0 dc {vdd / 2} ac 1
+
+xlatch_pair_l0p5_w2_2d_f4_a na_latch_pair_l0p5_w2_2d_f4 mid 0 0 latch_pair_l0p5_w2_2d_f4
+xlatch_pair_l0p5_w2_2d_f4_b mid nb_latch_pair_l0p5_w2_2d_f4 0 0 latch_pair_l0p5_w2_2d_f4
+va_latch_pair_l0p5_w2_2d_f4 na_latch_pair_l0p5_w2_2d_f4 0 dc {vdd / 2} ac 1
+vb_latch_pair_l0p5_w2_2d_f4 nb_latch_pair_l0p5_w2_2d_f4 0 dc {vdd / 2} ac 1
+
+xlatch_pair_l0p5_w2_2d_f8_a na_latch_pair_l0p5_w2_2d_f8 mid 0 0 latch_pair_l0p5_w2_2d_f8
+xlatch_pair_l0p5_w2_2d_f8_b mid nb_latch_pair_l0p5_w2_2d_f8 0 0 latch_pair_l0p5_w2_2d_f8
+va_latch_pair_l0p5_w2_2d_f8 na_latch_pair_l0p5_w2_2d_f8 0 dc {vdd / 2} ac 1
+vb_latch_pair_l0p5_w2_2d_f8 nb_latch_pair_l0p5_w2_2d_f8 0 dc {vdd / 2} ac 1
+
+xlatch_pair_l0p5_w2_2d_f16_a na_latch_pair_l0p5_w2_2d_f16 mid 0 0 latch_pair_l0p5_w2_2d_f16
+xlatch_pair_l0p5_w2_2d_f16_b mid nb_latch_pair_l0p5_w2_2d_f16 0 0 latch_pair_l0p5_w2_2d_f16
+va_latch_pair_l0p5_w2_2d_f16 na_latch_pair_l0p5_w2_2d_f16 0 dc {vdd / 2} ac 1
+vb_latch_pair_l0p5_w2_2d_f16 nb_latch_pair_l0p5_w2_2d_f16 0 dc {vdd / 2} ac 1
+
+xlatch_pair_l0p15_w1_2d_f4_d2_a na_latch_pair_l0p15_w1_2d_f4_d2 mid 0 0 latch_pair_l0p15_w1_2d_f4_d2
+xlatch_pair_l0p15_w1_2d_f4_d2_b mid nb_latch_pair_l0p15_w1_2d_f4_d2 0 0 latch_pair_l0p15_w1_2d_f4_d2
+va_latch_pair_l0p15_w1_2d_f4_d2 na_latch_pair_l0p15_w1_2d_f4_d2 0 dc {vdd / 2} ac 1
+vb_latch_pair_l0p15_w1_2d_f4_d2 nb_latch_pair_l0p15_w1_2d_f4_d2 0 dc {vdd / 2} ac 1
 
 * resistor pairs: resistor a against resistor b, each driven at one end with
 * the other end open so that the whole resistor counts at 10 MHz
@@ -159,7 +230,11 @@ foreach cell pair_nfet_abba pair_nfet_abab pair_pfet_2d
 + pair_nfet_l0p15_w1_2d_f4 pair_nfet_l0p15_w1_2d_f8 pair_nfet_l0p15_w1_2d_f16 pair_nfet_l0p15_w2_2d_f4 pair_nfet_l0p15_w2_2d_f8 pair_nfet_l0p15_w2_2d_f16
 + pair_nfet_l0p5_w1_2d_f4 pair_nfet_l0p5_w1_2d_f8 pair_nfet_l0p5_w1_2d_f16 pair_nfet_l0p5_w2_2d_f4 pair_nfet_l0p5_w2_2d_f8 pair_nfet_l0p5_w2_2d_f16
 + pair_pfet_l0p35_w1_2d_f4 pair_pfet_l0p35_w1_2d_f8 pair_pfet_l0p35_w1_2d_f16 pair_pfet_l0p35_w2_2d_f4 pair_pfet_l0p35_w2_2d_f8 pair_pfet_l0p35_w2_2d_f16
-+ latch_pair_2 latch_pair_4 latch_pair_8 resistor_pair_2 resistor_pair_4 resistor_pair_8
++ pair_pfet_l0p35_w1_2d_f4_d2
++ latch_pair_2 latch_pair_4 latch_pair_8
++ latch_pair_l0p15_w1_2d_f4 latch_pair_l0p15_w1_2d_f8 latch_pair_l0p15_w1_2d_f16 latch_pair_l0p15_w2_2d_f4 latch_pair_l0p15_w2_2d_f8 latch_pair_l0p15_w2_2d_f16
++ latch_pair_l0p5_w1_2d_f4 latch_pair_l0p5_w1_2d_f8 latch_pair_l0p5_w1_2d_f16 latch_pair_l0p5_w2_2d_f4 latch_pair_l0p5_w2_2d_f8 latch_pair_l0p5_w2_2d_f16 latch_pair_l0p15_w1_2d_f4_d2
++ resistor_pair_2 resistor_pair_4 resistor_pair_8
   let ca = -imag(i(va_$cell)) / omega * 1e15
   let cb = -imag(i(vb_$cell)) / omega * 1e15
   let mismatch = abs(ca - cb) / ((ca + cb) / 2) * 100

@@ -833,13 +833,16 @@ proc tap_ring::supply_path {layout out} {
 }
 
 # Check one layout: print each sensitive instance with its ring and the supply
-# path, and return whether it passed
-proc tap_ring::check {path out {supply 1}} {
+# path, or only the parts named, and return whether it passed
+proc tap_ring::check {path out {parts {rings supply}}} {
     set layout [read_layout $path]
     set top [dict get $layout top]
-    set results [rings $layout]
-    set count [llength [dict get $layout sensitive]]
-    puts "arutile: tap_ring: $top: $count sensitive instance[expr {$count == 1 ? {} : {s}}]"
+    set results {}
+    if {"rings" in $parts} {
+        set results [rings $layout]
+        set count [llength [dict get $layout sensitive]]
+        puts "arutile: tap_ring: $top: $count sensitive instance[expr {$count == 1 ? {} : {s}}]"
+    }
     set passed 1
     foreach result $results {
         set line "$top: [dict get $result instance]: [dict get $result message]"
@@ -850,7 +853,7 @@ proc tap_ring::check {path out {supply 1}} {
             set passed 0
         }
     }
-    if {$supply} {
+    if {"supply" in $parts} {
         lassign [supply_path $layout $out] failures summary
         puts "arutile: tap_ring: $top: $summary"
         foreach failure $failures {
@@ -862,12 +865,20 @@ proc tap_ring::check {path out {supply 1}} {
     return $passed
 }
 
-# In Magic: check each layout named in ARUTILE_CELLS, from ARUTILE_MAG or build/mag
+# In Magic: check each layout named in ARUTILE_CELLS, from ARUTILE_MAG or
+# build/mag, for the parts in ARUTILE_PARTS or both
 if {[info exists ::env(ARUTILE_SCRIPT)] && [file tail $::env(ARUTILE_SCRIPT)] eq "tap_ring.tcl"} {
     set out $::env(ARUTILE_OUT)
     set folder build/mag
     if {[info exists ::env(ARUTILE_MAG)]} {
         set folder $::env(ARUTILE_MAG)
+    }
+    set parts {rings supply}
+    if {[info exists ::env(ARUTILE_PARTS)]} {
+        set parts $::env(ARUTILE_PARTS)
+        if {![llength $parts] || [llength [lsearch -all -inline -not -regexp $parts {^(rings|supply)$}]]} {
+            error "tap_ring: ARUTILE_PARTS must name rings, supply or both, not '$parts'"
+        }
     }
     if {![info exists ::env(ARUTILE_CELLS)] || ![llength $::env(ARUTILE_CELLS)]} {
         error "tap_ring: no layout named in ARUTILE_CELLS"
@@ -876,7 +887,7 @@ if {[info exists ::env(ARUTILE_SCRIPT)] && [file tail $::env(ARUTILE_SCRIPT)] eq
     set failed {}
     foreach name $::env(ARUTILE_CELLS) {
         set start [tcl::clock::milliseconds]
-        if {![tap_ring::check [file join $folder $name.mag] $out]} {
+        if {![tap_ring::check [file join $folder $name.mag] $out $parts]} {
             lappend failed $name
         }
         puts "arutile: tap_ring: $name took [format %.1f [expr {([tcl::clock::milliseconds] - $start) / 1000.0}]] s"

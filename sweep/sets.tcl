@@ -81,6 +81,26 @@ latch_pair::build latch_pair_l0p5_w1_abba_f16 length 0.5 width 1 pattern abba fi
 latch_pair::build latch_pair_l0p5_w2_abba_f4 length 0.5 width 2 pattern abba fingers 4
 latch_pair::build latch_pair_l0p5_w2_abba_f8 length 0.5 width 2 pattern abba fingers 8
 latch_pair::build latch_pair_l0p5_w2_abba_f16 length 0.5 width 2 pattern abba fingers 16
+latch_pair::build latch_pair_l0p15_w1_2d_f4 length 0.15 width 1 pattern 2d fingers 4
+latch_pair::build latch_pair_l0p15_w1_2d_f8 length 0.15 width 1 pattern 2d fingers 8
+latch_pair::build latch_pair_l0p15_w1_2d_f16 length 0.15 width 1 pattern 2d fingers 16
+latch_pair::build latch_pair_l0p15_w2_2d_f4 length 0.15 width 2 pattern 2d fingers 4
+latch_pair::build latch_pair_l0p15_w2_2d_f8 length 0.15 width 2 pattern 2d fingers 8
+latch_pair::build latch_pair_l0p15_w2_2d_f16 length 0.15 width 2 pattern 2d fingers 16
+latch_pair::build latch_pair_l0p5_w1_2d_f4 length 0.5 width 1 pattern 2d fingers 4
+latch_pair::build latch_pair_l0p5_w1_2d_f8 length 0.5 width 1 pattern 2d fingers 8
+latch_pair::build latch_pair_l0p5_w1_2d_f16 length 0.5 width 1 pattern 2d fingers 16
+latch_pair::build latch_pair_l0p5_w2_2d_f4 length 0.5 width 2 pattern 2d fingers 4
+latch_pair::build latch_pair_l0p5_w2_2d_f8 length 0.5 width 2 pattern 2d fingers 8
+latch_pair::build latch_pair_l0p5_w2_2d_f16 length 0.5 width 2 pattern 2d fingers 16
+
+# Tile each pattern of the pair and the latch pair with two dummies at each row end
+pair::build pair_nfet_l0p15_w1_abab_f2_d2 device nfet length 0.15 width 1 pattern abab fingers 2 dummies 2
+pair::build pair_nfet_l0p15_w1_abba_f4_d2 device nfet length 0.15 width 1 pattern abba fingers 4 dummies 2
+pair::build pair_pfet_l0p35_w1_2d_f4_d2 device pfet length 0.35 width 1 pattern 2d fingers 4 dummies 2
+latch_pair::build latch_pair_l0p15_w1_abab_f2_d2 length 0.15 width 1 pattern abab fingers 2 dummies 2
+latch_pair::build latch_pair_l0p15_w1_abba_f4_d2 length 0.15 width 1 pattern abba fingers 4 dummies 2
+latch_pair::build latch_pair_l0p15_w1_2d_f4_d2 length 0.15 width 1 pattern 2d fingers 4 dummies 2
 
 # Tile mirrors at the four smallest ratios and at 4:16
 # The four ratios give each unit order: both counts odd, input odd, output odd and both even.

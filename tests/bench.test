@@ -38,7 +38,7 @@ test bench-balance-1 {each pair prints its capacitances and one mismatch} -body 
     set caps [capacitances $output]
     puts "  balance on stand-ins: $caps"
     list $status [dict size $caps] [llength [printed $output mismatch_pct]]
-} -result {0 27 27}
+} -result {0 41 41}
 
 # Hand value: 2.0 and 2.0405 fF differ by 0.0405 fF over a mean of 2.02025 fF, 2.0047 %
 test bench-balance-2 {a pair just past the 2 % limit reads 2.0047 %} -body {

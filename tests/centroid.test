@@ -32,8 +32,9 @@ test centroid-built-1 {every common-centroid pair has coinciding centroids} -bod
 
 # Hand value: one unit of two fingers at the 0.5 um finger pitch is 1.0 um
 test centroid-built-2 {the interdigitated pair is offset by one two-finger unit} -body {
-    lassign [centroid::judge build/mag/pair_nfet_abab.mag] status text
-    set result [centroid::offset [centroid::fingers build/mag/pair_nfet_abab.mag]]
+    set fingers [centroid::fingers build/mag/pair_nfet_abab.mag]
+    lassign [centroid::verdict pair_nfet_abab abab $fingers] status text
+    set result [centroid::offset $fingers]
     list $status [format %.3f [dict get $result dx]] [format %.3f [dict get $result dy]]
 } -result {pass 1.000 0.000}
 
@@ -45,6 +46,71 @@ test centroid-built-3 {the input of the 1:4 mirror sits in the middle unit} -bod
     lassign [dict get $result a] count x y
     list $count [format %.3f $x] [format %.3f [dict get $result dx]]
 } -result {2 4.965 0.000}
+
+# Matched pairs held to equal diffusion stress: abab and 2d at 1:1
+proc matched_pairs {} {
+    set found {}
+    foreach path [built_pairs] {
+        set properties [dict get [centroid::read_mag $path] properties]
+        set ratio {1 1}
+        if {[dict exists $properties ratio]} {
+            set ratio [dict get $properties ratio]
+        }
+        if {[dict get $properties pattern] ne "abba" && [lindex $ratio 0] == [lindex $ratio 1]} {
+            lappend found $path
+        }
+    }
+    return $found
+}
+
+test centroid-stress-built-1 {every matched abab, 2d and latch pair has equal diffusion end distances} -body {
+    set paths [matched_pairs]
+    foreach kind {*_abab* *_2d* latch_pair_*} {
+        if {[lsearch -glob $paths build/mag/$kind] < 0} {
+            error "no built pair matches $kind; run make first"
+        }
+    }
+    set failures {}
+    foreach path $paths {
+        set name [file rootname [file tail $path]]
+        lassign [centroid::stress_verdict $name [centroid::lengths $path]] status text
+        puts "  stress: $text"
+        if {$status ne "pass"} {
+            lappend failures $text
+        }
+    }
+    join $failures \n
+} -result {}
+
+# Hand values in 5 nm units: the left dummy's diffusion is 130 wide and each
+# finger's gate begins 58 into its 100 pitch, past the source contact, so gate
+# k spans 188 + 100k to 218 + 100k. The end column (50) and the right dummy
+# (130) close the strip at 1110, so sa is 0.94 + 0.5k um and sb is 4.46 - 0.5k
+# um. Fingers 0, 1, 4 and 5 are a, and 2, 3, 6 and 7 are b.
+test centroid-stress-built-2 {hand distances of the interdigitated pair} -body {
+    set lengths [centroid::lengths build/mag/pair_nfet_abab.mag]
+    lmap device {a b} {
+        lmap pair [centroid::stress_pairs $lengths $device] { format "%.3f %.3f" {*}$pair }
+    }
+} -result {{{0.940 4.460} {1.440 3.960} {1.960 3.440} {2.460 2.940}} {{0.960 4.440} {1.460 3.940} {1.940 3.460} {2.440 2.960}}}
+
+test centroid-stress-built-3 {an abba pair holds unequal distances, measured but not required} -body {
+    set lengths [centroid::lengths build/mag/pair_nfet_abba.mag]
+    list [lindex [centroid::stress_verdict pair_nfet_abba $lengths] 0] \
+        [lindex [centroid::judge build/mag/pair_nfet_abba.mag] 0]
+} -result {fail pass}
+
+# Hand values in 5 nm units: a pfet row runs from 0 to 870, and the first
+# finger's gate spans 203 to 273, so the second row's diffusion must not join.
+# A holds the left end of the lower row and the right end of the upper one,
+# so its pairs and B's match over both rows and not in either row alone.
+test centroid-stress-built-4 {the rows of a two-row pair are measured apart and balance together} -body {
+    set lengths [centroid::lengths build/mag/pair_pfet_2d.mag]
+    set rows [lmap row {0 1} {
+        lmap length $lengths { expr {[lindex $length 0] eq "a" && [lindex $length 1] == $row ? [format "%.3f %.3f" {*}[lrange $length 2 3]] : [continue]} }
+    }]
+    list $rows [centroid::stress_verdict pair_pfet_2d $lengths]
+} -result {{{{1.015 2.985} {1.665 2.335}} {{2.315 1.685} {2.965 1.035}}} {pass {pair_pfet_2d: equal diffusion end distances}}}
 
 # Synthetic finger sets
 test centroid-offset-1 {ABBA fingers coincide} -body {
@@ -109,6 +175,72 @@ test centroid-ratio-5 {a 1:4 set off by one finger fails on its centroid} -body 
     centroid::verdict probe abba {{b 0 0 1} {b 1 0 1} {a 3 0 0} {b 2 0 1} {b 4 0 1}} {1 4}
 } -match glob -result {fail {probe: common-centroid centroids differ*}}
 
+# Synthetic diffusion strips, nm
+test centroid-strip-1 {abutting spans join into one strip} -body {
+    centroid::strip probe {100 130} {{130 200} {0 50} {50 100} {100 130} {300 400}}
+} -result {0 200}
+
+test centroid-strip-2 {a gap ends the strip on either side} -body {
+    centroid::strip probe {100 130} {{0 40} {50 150} {150 200} {201 300}}
+} -result {50 200}
+
+test centroid-strip-3 {diffusion 1 nm past both gate edges is enough} -body {
+    centroid::strip probe {100 130} {{99 131}}
+} -result {99 131}
+
+test centroid-strip-4 {diffusion ending at the gate's left edge is an error} -body {
+    centroid::strip probe {100 130} {{0 50} {100 200}}
+} -returnCodes error -result {centroid: finger probe has no diffusion on both sides of its gate}
+
+test centroid-strip-5 {diffusion ending at the gate's right edge is an error} -body {
+    centroid::strip probe {100 130} {{0 130} {140 200}}
+} -returnCodes error -result {centroid: finger probe has no diffusion on both sides of its gate}
+
+test centroid-strip-6 {no diffusion at all is an error} -body {
+    centroid::strip probe {100 130} {}
+} -returnCodes error -result {centroid: finger probe has no diffusion on both sides of its gate}
+
+# Synthetic finger distances: device, row, sa and sb in um
+test centroid-stress-1 {the same pairs, each in either order, pass} -body {
+    centroid::stress_verdict probe {{a 0 0.94 4.46} {a 0 1.44 3.96} {b 0 3.96 1.44} {b 0 0.94 4.46}}
+} -result {pass {probe: equal diffusion end distances}}
+
+test centroid-stress-2 {a distance 25.1 nm apart fails} -body {
+    lindex [centroid::stress_verdict probe {{a 0 0.94 4.46} {b 0 0.9651 4.46}}] 0
+} -result fail
+
+test centroid-stress-3 {a distance 24.9 nm apart passes, as the 20 nm of an abab row does} -body {
+    lindex [centroid::stress_verdict probe {{a 0 0.94 4.46} {b 0 0.9649 4.46}}] 0
+} -result pass
+
+test centroid-stress-4 {the longer distance on a fails} -body {
+    centroid::stress_verdict probe {{a 0 0.94 4.50} {b 0 0.94 4.46}}
+} -result {fail {probe: diffusion end distances differ, a {0.9400 4.5000}, b {0.9400 4.4600} um}}
+
+test centroid-stress-5 {the longer distance on b fails alike} -body {
+    centroid::stress_verdict probe {{a 0 0.94 4.46} {b 0 4.50 0.94}}
+} -result {fail {probe: diffusion end distances differ, a {0.9400 4.4600}, b {0.9400 4.5000} um}}
+
+test centroid-stress-6 {one finger more on a fails} -body {
+    centroid::stress_verdict probe {{a 0 1 3} {a 0 2 2} {b 0 1 3}}
+} -result {fail {probe: diffusion end distances differ, a {1.0000 3.0000} {2.0000 2.0000}, b {1.0000 3.0000} um}}
+
+test centroid-stress-7 {pairs that balance across two rows pass, as in a two-row pair} -body {
+    lindex [centroid::stress_verdict probe {{a 0 1 3} {b 0 2 2} {a 1 2 2} {b 1 1 3}}] 0
+} -result pass
+
+test centroid-stress-8 {pairs that differ in one row of two fail} -body {
+    centroid::stress_verdict probe {{a 0 1 3} {b 0 3 1} {a 1 2 2} {b 1 1.5 2.5}}
+} -result {fail {probe: diffusion end distances differ, a {1.0000 3.0000} {2.0000 2.0000}, b {1.0000 3.0000} {1.5000 2.5000} um}}
+
+test centroid-stress-9 {garbled distances are an error} -body {
+    centroid::stress_verdict probe {{a 0 0.94 4.46} {b 0 0.94}}
+} -returnCodes error -match glob -result {*garbled finger distances*}
+
+test centroid-stress-10 {no distances at all is an error} -body {
+    centroid::stress_verdict probe {}
+} -returnCodes error -match glob -result {*no finger distances}
+
 source tilers/grid.tcl
 source tilers/mirror.tcl
 
@@ -153,5 +285,20 @@ test centroid-mag-5 {a pair without a pattern property is an error} -body {
 test centroid-mag-6 {a garbled ratio property is an error} -body {
     centroid::judge tests/cases/mirror_garbled_ratio.mag
 } -returnCodes error -match glob -result {*garbled ratio property*}
+
+# Hand values in 5 nm units: a second dummy at the right end moves the strip
+# end from 710 to 840, so every sb grows by 0.65 um
+test centroid-mag-7 {an abab row with an extra dummy at one end fails} -body {
+    centroid::judge tests/cases/centroid_lod_unequal.mag
+} -result {fail {centroid_lod_unequal: diffusion end distances differ, a {0.9400 3.1100} {1.4400 2.6100}, b {1.6100 2.4400} {1.9400 2.1100} um}}
+
+test centroid-mag-8 {a finger with no diffusion around its gate is an error} -setup {
+    set saved $centroid::leaves
+    set centroid::leaves tests/cases
+} -body {
+    centroid::judge tests/cases/centroid_no_diffusion.mag
+} -cleanup {
+    set centroid::leaves $saved
+} -returnCodes error -result {centroid: finger a_0_0 has no diffusion on both sides of its gate}
 
 cleanupTests

@@ -109,8 +109,9 @@ dict for {name entry} [dict merge $primitives $sweep] {
             set rail [grid::device $device rail]
             set rows [expr {[dict get $params pattern] eq "2d" ? 2 : 1}]
             set total [format %.3f [expr {$fingers * $width}]]
+            set dummies [expr {2 * $rows * [dict get $params dummies]}]
             set expected [dict create ga [list $fingers $total] gb [list $fingers $total] \
-                $rail [list [expr {2 * $rows}] [format %.3f [expr {2 * $rows * $width}]]]]
+                $rail [list $dummies [format %.3f [expr {$dummies * $width}]]]]
 
             test netlist-$name-sets "$name: count and width of each set agree with the parameters" -body {
                 lassign [read_subckt build/spice/$name.spice] ports devices
@@ -129,7 +130,9 @@ dict for {name entry} [dict merge $primitives $sweep] {
             set fingers [dict get $params fingers]
             set width [dict get $params width]
             set total [format %.3f [expr {$fingers * $width}]]
-            set expected [dict create q [list $fingers $total] qb [list $fingers $total] vss [list 2 [format %.3f [expr {2 * $width}]]]]
+            set rows [expr {[dict get $params pattern] eq "2d" ? 2 : 1}]
+            set dummies [expr {2 * $rows * [dict get $params dummies]}]
+            set expected [dict create q [list $fingers $total] qb [list $fingers $total] vss [list $dummies [format %.3f [expr {$dummies * $width}]]]]
 
             test netlist-$name-sets "$name: each gate drives as many fingers as the parameters give" -body {
                 lassign [read_subckt build/spice/$name.spice] ports devices

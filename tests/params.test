@@ -32,7 +32,7 @@ proc refusal {name} {
 
 test params-0 {the cases ran in Magic} -body {
     list $status [dict size $refusals]
-} -result {0 86}
+} -result {0 88}
 
 foreach {name pattern} {
     zero_fingers {pair: fingers must be a whole number of at least 1 a device, not '0'}
@@ -68,7 +68,9 @@ foreach {name pattern} {
     latch_zero {latch_pair: fingers must be a whole number of at least 1 a device, not '0'}
     latch_odd {latch_pair: ABAB places two-finger units that share a drain, so it needs an even finger count a device, not 3}
     latch_abba_six {latch_pair: ABBA places two-finger units * not 6}
-    latch_two_row {latch_pair: unknown pattern '2d'; the patterns are abab, abba}
+    latch_pattern {latch_pair: unknown pattern 'abcd'; the patterns are abab, abba, 2d}
+    pair_no_dummy {pair: dummies must be a whole number of at least 1 at each row end, not '0'}
+    latch_dummy_fraction {latch_pair: dummies must be a whole number of at least 1 at each row end, not '1.5'}
     latch_pfet {latch_pair: unknown parameter 'device'}
     latch_length {latch_pair: length 0.149 um is under the nfet minimum of 0.15 um}
     latch_leaf {latch_pair: no leaf cell nfet_finger_w3_l0p15*}
@@ -99,7 +101,7 @@ foreach {name pattern} {
     ring_huge {ptap_ring: a ring without contents needs its inner height}
     ring_huge_height {ptap_ring: the cell would be about 1000000001.20 x 6.20 um, 6200000007 um2, over the 40000 um2 that a tiled cell may take}
     chain_huge {chain: the cell would be about 250005.50 x 6.70 um, 1675037 um2, over the 40000 um2 that a tiled cell may take}
-    latch_huge {latch_pair: the cell would be about 1000002.00 x 3.40 um, 3400007 um2, over the 40000 um2 that a tiled cell may take}
+    latch_huge {latch_pair: the cell would be about 500002.00 x 6.20 um, 3100012 um2, over the 40000 um2 that a tiled cell may take}
     pair_huge {pair: the cell would be about 1000002.00 x 3.40 um, 3400007 um2, over the 40000 um2 that a tiled cell may take}
     mirror_huge {mirror: the cell would be about 160004.00 x 4.40 um, 704018 um2, over the 40000 um2 that a tiled cell may take}
     resistor_huge {resistor_pair: the cell would be about 240002.50 x 11.40 um, 2736028 um2, over the 40000 um2 that a tiled cell may take}
@@ -171,12 +173,12 @@ proc estimate {tiler options mag} {
     switch -- $tiler {
         pair - latch_pair {
             dict with params {}
-            return [pair::extent $pattern $fingers $width $length]
+            return [pair::extent $pattern $fingers $width $length $dummies]
         }
         mirror {
             set params [mirror::check estimate $options]
             dict with params {}
-            return [pair::extent abab [expr {$input + $output}] $width $length]
+            return [pair::extent abab [expr {$input + $output}] $width $length $dummies]
         }
         resistor_pair {
             dict with params {}
@@ -207,7 +209,7 @@ test params-frame {the estimated frame of every primitive and sweep set matches 
         }
     }
     list [dict size $sets] [join $wrong \n]
-} -result {150 {}}
+} -result {168 {}}
 
 file delete -force $out $guarded
 cleanupTests

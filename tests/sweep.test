@@ -115,6 +115,20 @@ proc sweep_gaps {sets} {
         }
     }
 
+    # two dummies at each row end, in every pattern of the pair and the latch pair
+    foreach tiler {pair latch_pair} {
+        set patterns [set ${tiler}::patterns]
+        foreach key [set_keys $sets $tiler {pattern dummies}] {
+            lassign $key pattern dummies
+            if {$dummies >= 2} {
+                set patterns [lsearch -all -inline -not -exact $patterns $pattern]
+            }
+        }
+        foreach pattern $patterns {
+            lappend gaps "$tiler $pattern with two dummies at each row end"
+        }
+    }
+
     set have [set_keys $sets mirror {device length width ratio}]
     foreach device {nfet pfet} {
         foreach leaf [finger_leaves $device] {
@@ -268,8 +282,12 @@ proc unmeasured {sets cells} {
     set missing {}
     dict for {name entry} $sets {
         set params [dict get $entry params]
-        if {[dict get $entry tiler] eq "pair" && [dict exists $params pattern]
-            && [dict get $params pattern] eq "2d" && $name ni $cells} {
+        set tiler [dict get $entry tiler]
+        if {$tiler ni {pair latch_pair}} {
+            continue
+        }
+        set params [dict merge [set ${tiler}::defaults] $params]
+        if {[dict get $params pattern] eq "2d" && $name ni $cells} {
             lappend missing $name
         }
     }
@@ -321,6 +339,15 @@ test sweep-balance-gap {a two-row pair left out of the bench is listed} -body {
     set cells [bench_cells benches/balance.sp]
     unmeasured $sweep [lsearch -all -inline -not -exact $cells pair_pfet_l0p35_w1_2d_f8]
 } -result pair_pfet_l0p35_w1_2d_f8
+
+test sweep-balance-latch-gap {a two-row latch pair left out of the bench is listed} -body {
+    set cells [bench_cells benches/balance.sp]
+    unmeasured $sweep [lsearch -all -inline -not -exact $cells latch_pair_l0p5_w2_2d_f8]
+} -result latch_pair_l0p5_w2_2d_f8
+
+test sweep-gap-dummies {a sweep without the two-row latch pair of two dummies has a gap} -body {
+    sweep_gaps [dict remove $sweep latch_pair_l0p15_w1_2d_f4_d2]
+} -result {{latch_pair 2d with two dummies at each row end}}
 
 test sweep-balance-missing {a missing bench is an error} -body {
     bench_cells benches/no_such.sp

@@ -193,6 +193,56 @@ test tap_ring-rings {every ring of the primitives and the sweep passes} -body {
     list $status [llength $rings] [lsort [lmap {line name} $passed { set name }]]
 } -result [list 0 15 $rings]
 
+# Every primitive and sweep set, supply path alone, in four Magic runs at once
+set every [lsort [dict keys [dict merge [primitive_parameters] [sweep_parameters]]]]
+set chunks [lrepeat 4 {}]
+set index 0
+foreach name $every {
+    lset chunks [expr {$index % 4}] end+1 $name
+    incr index
+}
+set channels {}
+foreach chunk $chunks {
+    lappend channels [open |[list [info nameofexecutable] tilers/magic.tcl checks/tap_ring.tcl \
+        ARUTILE_OUT=[scratch] ARUTILE_PARTS=supply "ARUTILE_CELLS=$chunk" 2>@1]]
+}
+set supply_output {}
+set supply_status 0
+foreach channel $channels {
+    append supply_output [read $channel]
+    if {[catch {close $channel}]} {
+        set supply_status 1
+    }
+}
+
+test tap_ring-supply-every {every primitive and sweep set keeps its supplies in metal without the tap contacts} -body {
+    set passed [regexp -all -inline -line {^arutile: tap_ring: PASS (\S+)$} $supply_output]
+    set failed [regexp -all -inline -line {^arutile: tap_ring: FAIL .*$} $supply_output]
+    puts "  supply path: [expr {[llength $passed] / 2}] of [llength $every] cells passed"
+    list $supply_status [lsort [lmap {line name} $passed { set name }]] $failed
+} -result [list 0 $every {}]
+
+# A resistor pair whose tap rows are not strapped together reaches vss at
+# its top row only through the substrate
+set unstrapped [scratch]
+set lines {}
+foreach line [split [read_text build/mag/resistor_pair_2.mag] \n] {
+    if {[regexp {^rect (\d+) (\d+) (\d+) (\d+)$} $line -> x1 y1 x2 y2] && $x2 - $x1 == 31 && $y2 - $y1 > 1000} {
+        continue
+    }
+    lappend lines $line
+}
+fileutil::writeFile [file join $unstrapped resistor_pair_2.mag] [join $lines \n]
+lassign [run_magic checks/tap_ring.tcl ARUTILE_OUT=$out ARUTILE_MAG=$unstrapped ARUTILE_PARTS=supply ARUTILE_CELLS=resistor_pair_2] unstrapped_status unstrapped_output
+
+test tap_ring-resistor-straps {a resistor pair without its tap row straps fails the supply path} -body {
+    list $unstrapped_status [llength $lines] [regexp -line {^arutile: tap_ring: FAIL resistor_pair_2: vss: 15 taps in resistor_pair_2, .* reach vss only through the substrate or a well$} $unstrapped_output]
+} -result [list 1 [expr {[llength [split [read_text build/mag/resistor_pair_2.mag] \n]] - 2}] 1]
+
+test tap_ring-parts {a part that the check does not know is an error} -body {
+    lindex [run_magic checks/tap_ring.tcl ARUTILE_OUT=$out ARUTILE_PARTS=rings,supply ARUTILE_CELLS=resistor_pair_2] 0
+} -result 1
+
 # A ring that reaches its metal2 vss pin only through the substrate, while
 # the extracted netlist equals that of the ring with its via stack
 set via [scratch]
@@ -224,5 +274,5 @@ test tap_ring-via-netlist {both rings extract to the same devices, so LVS cannot
     list $net_status [llength $joined] [expr {$joined eq $missing}]
 } -result {0 10 1}
 
-file delete -force $cases $out $via
+file delete -force $cases $out $via $unstrapped
 cleanupTests

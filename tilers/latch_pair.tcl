@@ -2,9 +2,9 @@
 
 namespace eval latch_pair {
     variable defaults [dict create \
-        pattern abba fingers 4 width 1 length 0.15 \
+        pattern 2d fingers 4 width 1 length 0.15 dummies 1 \
         sensitive 1 kit sky130A folder build]
-    variable patterns {abab abba}
+    variable patterns {abab abba 2d}
 }
 
 # Check parameters before anything is drawn
@@ -34,16 +34,18 @@ proc latch_pair::build {name args} {
     set drawn [pair::layout $params [pair::rows $pattern $fingers]]
     set row [lindex [dict get $drawn rows] 0]
 
-    # cross the drains to the opposite gates at the same x, top and bottom
-    set x [pair::middle $row]
-    pair::link $row top $x
-    pair::link $row bottom $x
+    # cross the drains to the opposite gates at the same x, top and bottom, in every row
+    foreach each [dict get $drawn rows] {
+        set x [pair::middle $each]
+        pair::link $each top $x
+        pair::link $each bottom $x
+    }
 
     # ports on metal1 of the row
     set middle [pair::label_y $row]
     grid::port q 1 [lindex [dict get $row columns da] 0] $middle
     grid::port qb 2 [lindex [dict get $row columns db] 0] $middle
-    grid::port s 3 [lindex [dict get $row columns s] 0] $middle
+    grid::port s 3 [pair::source_x $row] $middle
     grid::port vss 4 0.25 [expr {$tap_height / 2.0}]
 
     property generator tilers/latch_pair.tcl

@@ -24,8 +24,9 @@ proc mirror::check {name options} {
     if {[catch {pair::check $name $pair_options} message]} {
         error [regsub {^pair:} $message {mirror:}]
     }
+    dict set params dummies 1
     set units [expr {[dict get $params input] + [dict get $params output]}]
-    grid::check_bound mirror {*}[pair::extent abab $units [dict get $params width] [dict get $params length]]
+    grid::check_bound mirror {*}[pair::extent abab $units [dict get $params width] [dict get $params length] 1]
     return $params
 }
 

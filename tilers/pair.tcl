@@ -2,7 +2,7 @@
 
 namespace eval pair {
     variable defaults [dict create \
-        device nfet pattern abba fingers 4 width 1 length 0.15 \
+        device nfet pattern abba fingers 4 width 1 length 0.15 dummies 1 \
         sensitive 1 kit sky130A folder build]
     variable patterns {abab abba 2d}
 }
@@ -22,6 +22,9 @@ proc pair::check {name options} {
     }
     if {![string is integer -strict $fingers] || $fingers < 1} {
         error "pair: fingers must be a whole number of at least 1 a device, not '$fingers'"
+    }
+    if {![string is integer -strict $dummies] || $dummies < 1} {
+        error "pair: dummies must be a whole number of at least 1 at each row end, not '$dummies'"
     }
     switch -- $pattern {
         abab {
@@ -59,15 +62,15 @@ proc pair::check {name options} {
             error "pair: no leaf cell $leaf for a $device of W $width um and L $length um"
         }
     }
-    grid::check_bound pair {*}[extent $pattern $fingers $width $length]
+    grid::check_bound pair {*}[extent $pattern $fingers $width $length $dummies]
     return $params
 }
 
 # Frame of the rows and tap rows, width and height in um
-proc pair::extent {pattern fingers width length} {
+proc pair::extent {pattern fingers width length dummies} {
     set rows [expr {$pattern eq "2d" ? 2 : 1}]
     set count [expr {2 * $fingers / $rows}]
-    set row [expr {2 * [grid::dummy_width $length] + $count * [grid::finger_pitch $length] + [grid::frame end_width]}]
+    set row [expr {2 * $dummies * [grid::dummy_width $length] + $count * [grid::finger_pitch $length] + [grid::frame end_width]}]
     set step [grid::frame tap_length]
     set taps [expr {ceil($row / $step - 1e-6) * $step}]
     set height [expr {$rows * [grid::cell_height $width] + ($rows + 1) * [grid::frame tap_height]}]
@@ -134,7 +137,8 @@ proc pair::regions {order} {
 proc pair::row {params index order base} {
     dict with params {}
     set pitch [grid::finger_pitch $length]
-    set dummy [grid::dummy_width $length]
+    set leaf [grid::dummy_width $length]
+    set dummy [expr {$dummies * $leaf}]
     set end [grid::frame end_width]
     set height [grid::cell_height $width]
     set count [llength $order]
@@ -142,8 +146,11 @@ proc pair::row {params index order base} {
     set bottom [expr {$base + [grid::frame head]}]
     set top [expr {$bottom + $width}]
 
-    # dummies, fingers and the end column
-    grid::place [grid::finger_name $device dummy $width $length] dummy_${index}_l 0 $base N [list $dummy $height]
+    # dummies, fingers, the end column and the dummies of the right end
+    set dummy_cell [grid::finger_name $device dummy $width $length]
+    for {set place 0} {$place < $dummies} {incr place} {
+        grid::place $dummy_cell dummy_${index}_l$place [expr {$dummy - ($place + 1) * $leaf}] $base N [list $leaf $height]
+    }
     for {set finger 0} {$finger < $count} {incr finger} {
         set letter [string tolower [lindex $order $finger]]
         set orient [expr {$letter eq "a" ? "N" : "v"}]
@@ -152,7 +159,9 @@ proc pair::row {params index order base} {
     }
     set x [expr {$dummy + $count * $pitch}]
     grid::place [grid::finger_name $device end $width $length] end_$index $x $base N [list $end $height]
-    grid::place [grid::finger_name $device dummy $width $length] dummy_${index}_r [expr {$x + $end}] $base h [list $dummy $height]
+    for {set place 0} {$place < $dummies} {incr place} {
+        grid::place $dummy_cell dummy_${index}_r$place [expr {$x + $end + $place * $leaf}] $base h [list $leaf $height]
+    }
 
     # tracks: da at the bottom, s in the middle, db at the top, each via inside its column's metal
     set edge [expr {[grid::rule via1] / 2.0 + [grid::rule via1_end] - [grid::frame column_overhang]}]
@@ -392,6 +401,19 @@ proc pair::label_y {row} {
     return [expr {([dict get $row tracks da] + [dict get $row tracks s]) / 2.0}]
 }
 
+# Source column nearest the middle of a row, where the s port is labelled so
+# that the tail reaches both halves of the row alike
+proc pair::source_x {row} {
+    set middle [expr {([dict get $row first] + [dict get $row last]) / 2.0}]
+    set best {}
+    foreach x [dict get $row columns s] {
+        if {$best eq "" || abs($x - $middle) < abs($best - $middle) - 1e-6} {
+            set best $x
+        }
+    }
+    return $best
+}
+
 # Middle of a row's gate straps, where the symmetric links are placed
 proc pair::middle {row} {
     return [grid::snap [expr {([dict get $row strap_left] + [dict get $row strap_right]) / 2.0}]]
@@ -409,13 +431,17 @@ proc pair::devices {rows params map} {
         set order [dict get $row order]
         set regions [dict get $row regions]
         set count [llength $order]
-        lappend devices [dict create name XD${index}L pins [list [dict get $map [lindex $regions 0]] $rail $rail $rail] model $model w $width l $length]
+        foreach side {L R} region [list [lindex $regions 0] [lindex $regions end]] {
+            lappend devices [dict create name XD${index}$side pins [list [dict get $map $region] $rail $rail $rail] model $model w $width l $length]
+            for {set place 1} {$place < $dummies} {incr place} {
+                lappend devices [dict create name XD${index}$side$place pins [list $rail $rail $rail $rail] model $model w $width l $length]
+            }
+        }
         for {set finger 0} {$finger < $count} {incr finger} {
             set letter [string tolower [lindex $order $finger]]
             set pins [lmap net [list d$letter g$letter s $rail] { dict get $map $net }]
             lappend devices [dict create name X[string toupper $letter]${index}_$finger pins $pins model $model w $width l $length]
         }
-        lappend devices [dict create name XD${index}R pins [list [dict get $map [lindex $regions end]] $rail $rail $rail] model $model w $width l $length]
         incr index
     }
     return $devices
@@ -446,7 +472,7 @@ proc pair::build {name args} {
     incr index
     grid::port gb $index $strap_x [dict get $row bottom_strap]
     incr index
-    grid::port s $index [lindex [dict get $row columns s] 0] $middle
+    grid::port s $index [source_x $row] $middle
     incr index
     grid::port $rail $index 0.25 [expr {$tap_height / 2.0}]
 

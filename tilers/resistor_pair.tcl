@@ -121,6 +121,10 @@ proc resistor_pair::build {name args} {
     both $centre metal1 $pad_left $tap_height $pad_right [expr {$bottom + 0.1}]
     both $centre metal1 $pad_left [expr {$top - 0.1}] $pad_right [expr {$top + $tap_gap}]
 
+    # join the tap rows in metal1 at both ends, beside the dummies' pads
+    set strap [grid::snap [expr {$pad_left - [grid::rule m1_space]}]]
+    both $centre metal1 0 [expr {$tap_height / 2.0}] $strap [expr {$top + $tap_gap + $tap_height / 2.0}]
+
     # links of the first resistor in series; the second is drawn as their image
     set top_head [expr {$top - $head}]
     set bottom_head [expr {$bottom + $head}]

@@ -37,7 +37,9 @@ set cases [list \
     latch_zero {latch_pair::build bad_latch fingers 0} \
     latch_odd {latch_pair::build bad_latch pattern abab fingers 3} \
     latch_abba_six {latch_pair::build bad_latch pattern abba fingers 6} \
-    latch_two_row {latch_pair::build bad_latch pattern 2d fingers 4} \
+    latch_pattern {latch_pair::build bad_latch pattern abcd fingers 4} \
+    pair_no_dummy {pair::build bad_pair dummies 0} \
+    latch_dummy_fraction {latch_pair::build bad_latch dummies 1.5} \
     latch_pfet {latch_pair::build bad_latch device pfet fingers 4} \
     latch_length {latch_pair::build bad_latch fingers 4 length 0.149} \
     latch_leaf {latch_pair::build bad_latch fingers 4 width 3} \

@@ -97,6 +97,62 @@ cqb qb 0 5f
 cq q 0 5f
 cqb qb 0 5f
 .ends
+.subckt latch_pair_l0p15_w1_2d_f4 q qb s vss
+cq q 0 6f
+cqb qb 0 6f
+.ends
+.subckt latch_pair_l0p15_w1_2d_f8 q qb s vss
+cq q 0 6f
+cqb qb 0 6f
+.ends
+.subckt latch_pair_l0p15_w1_2d_f16 q qb s vss
+cq q 0 6f
+cqb qb 0 6f
+.ends
+.subckt latch_pair_l0p15_w2_2d_f4 q qb s vss
+cq q 0 6f
+cqb qb 0 6f
+.ends
+.subckt latch_pair_l0p15_w2_2d_f8 q qb s vss
+cq q 0 6f
+cqb qb 0 6f
+.ends
+.subckt latch_pair_l0p15_w2_2d_f16 q qb s vss
+cq q 0 6f
+cqb qb 0 6f
+.ends
+.subckt latch_pair_l0p5_w1_2d_f4 q qb s vss
+cq q 0 6f
+cqb qb 0 6f
+.ends
+.subckt latch_pair_l0p5_w1_2d_f8 q qb s vss
+cq q 0 6f
+cqb qb 0 6f
+.ends
+.subckt latch_pair_l0p5_w1_2d_f16 q qb s vss
+cq q 0 6f
+cqb qb 0 6f
+.ends
+.subckt latch_pair_l0p5_w2_2d_f4 q qb s vss
+cq q 0 6f
+cqb qb 0 6f
+.ends
+.subckt latch_pair_l0p5_w2_2d_f8 q qb s vss
+cq q 0 6f
+cqb qb 0 6f
+.ends
+.subckt latch_pair_l0p5_w2_2d_f16 q qb s vss
+cq q 0 6f
+cqb qb 0 6f
+.ends
+.subckt latch_pair_l0p15_w1_2d_f4_d2 q qb s vss
+cq q 0 6f
+cqb qb 0 6f
+.ends
+.subckt pair_pfet_l0p35_w1_2d_f4_d2 da db ga gb s vdd
+cda da 0 6f
+cdb db 0 6f
+.ends
 .subckt resistor_pair_2 a1 a2 b1 b2 vss
 ra a1 a2 6k
 ca a2 0 4f

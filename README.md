@@ -95,13 +95,19 @@ A unit is two fingers that share a drain, so every row starts and ends on the co
 
 The two rows of a 2d pair are joined by five metal3 risers, one for each drain track, the source track and the two gate straps. The source riser stands in the middle of the row. The drains of the two rows are mirror images of each other about that middle, so the drain risers are placed at mirrored x, starting a quarter of the row out, and moved outward until each via2 pad keeps 0.14 um of metal2 spacing from the via1 pads, tracks and gate stubs of other nets in both rows and 0.65 um of centre spacing from the source riser. At the 0.5 um finger pitch of an L 0.15 um nfet of W 1 um, no x near the middle of a 4-finger row clears the via1 pads on the source track. There both drain pads are shifted 0.05 um off their tracks, away from the source track. The gate risers are placed outside the track risers.
 
-Every row has a dummy finger at both ends, with its gate, outer side and body on the rail. Tap rows lie above and below every row of fingers, substrate taps on vss for an nfet pair and n-well taps on vdd for a pfet pair. A pair is tagged sensitive through the parameter `sensitive`, which is on by default because pairs serve as clock and converter input pairs.
+Every row has a dummy finger at both ends, with its gate, outer side and body on the rail, or more than one where `dummies` asks for them. The s port is labelled on the source column nearest the middle of the lowest row, so that a tail joined at the pin reaches both halves of the row alike. Tap rows lie above and below every row of fingers, substrate taps on vss for an nfet pair and n-well taps on vdd for a pfet pair. A pair is tagged sensitive through the parameter `sensitive`, which is on by default because pairs serve as clock and converter input pairs.
 
-The `latch_pair` tiler draws the cross-coupled nfet pair of a CML latch on the rows of the pair tiler, in the abab or abba pattern. Each drain track is joined to the gate strap on its own side, q at the bottom to the gates of B and qb at the top to the gates of A, by one via at the same x. Both outputs therefore carry the same crossing. A latch pair is tagged sensitive by default.
+The `latch_pair` tiler draws the cross-coupled nfet pair of a CML latch on the rows of the pair tiler, in the abab, abba or 2d pattern. Each drain track is joined to the gate strap on its own side, q at the bottom to the gates of B and qb at the top to the gates of A, by one via at the same x in the middle of every row. Both outputs therefore carry the same crossing. The two rows of a 2d latch pair are joined by the risers of the two-row pair. A latch pair is tagged sensitive by default.
+
+The divider's latch, clock and converter pairs must use the 2d pattern. In a one-row abba row device A holds both row ends, so its outer fingers lie nearer the diffusion ends than any finger of B, and the kit's stress (LOD) parameters then give an offset that is the same on every die. A layout review computed it at +1.90 mV for latch_pair_4 and +1.09 mV for latch_pair_8. The extracted netlists carry no diffusion-end distances, so no bench can see this. In the 2d pattern A and B hold the same set of distances to the diffusion ends over both rows, and the same centroid. In the abab pattern the sets differ by 20 nm, because the end column closes a row 20 nm further from its last gate than the left dummy lies from its first, and the centroids differ by one unit. A second dummy at each row end (`dummies 2`) moves every finger further from the ends, which halved the stress part in the review.
+
+The centroid check (checks/centroid.tcl, run on every pair, latch pair and mirror by tests/centroid.test) requires the centroids of A and B to coincide within 1 nm in the abba and 2d patterns and the finger counts to keep the ratio. For every abab or 2d cell of ratio 1:1 it also measures each finger's distances to the two ends of its row's diffusion, the kit's stress parameters sa and sb, from the layout geometry, so any number of dummies is included. Over all rows, the fingers of A and of B must hold the same set of {shorter, longer} distance pairs within 25 nm, because the stress model treats sa and sb alike. The 25 nm passes the 20 nm of an abab row and nothing more. A failure prints both sets. Abba cells and mirrors of other ratios are not held to this rule, because in abba device A holds both row ends by design.
 
 The `mirror` tiler draws a ratioed mirror from two-finger units on the same rows. The ratio is given in units, input first, and the units are placed as a palindrome wherever the counts allow one, so that the centroids coincide (B B A B B for 1:4, B A B A B for 2:3). When both counts are odd no palindrome exists, and the units are interleaved with one unit of offset. Both gate straps are joined through metal3 at the left end, the input drain is tied to the gate, and the sources are tied to the rail at both dummies. A mirror is not tagged sensitive, because it carries a bias.
 
-The `resistor_pair` tiler draws two matched resistors of series segments, interleaved A B A B with a dummy segment at each end on vss. The second resistor is drawn as the image of the first turned by 180 degrees about the cell centre. The links of the first resistor run in metal2 at the top and in metal3 at the bottom, so their images run in metal3 at the top and metal2 at the bottom, and no link crosses another on the same layer. Both resistors thus see the same wiring. Tap rows above and below, centred on the segments, tie the substrate to vss. A resistor pair is not tagged sensitive.
+The `resistor_pair` tiler draws two matched resistors of series segments, interleaved A B A B with a dummy segment at each end on vss. The second resistor is drawn as the image of the first turned by 180 degrees about the cell centre. The links of the first resistor run in metal2 at the top and in metal3 at the bottom, so their images run in metal3 at the top and metal2 at the bottom, and no link crosses another on the same layer. Both resistors thus see the same wiring. Tap rows above and below, centred on the segments, tie the substrate to vss, and a metal1 strap at each end of the cell joins the two tap rows, so that the top row does not reach vss only through the substrate. A resistor pair is not tagged sensitive.
+
+With an even segment count both pins of a resistor sit in bottom contact heads. Magic's rc extraction adds 21.76 ohm at a bottom head against 1.54 ohm at a top one, so a layout review read resistor_pair_2 as 0.67 % mismatched under rc extraction, although its geometry is symmetric. The one-segment load of the divider's circuit plan reads alike on both sides.
 
 The `ptap_ring` tiler draws a closed p-tap ring on vss. You give it a cell to guard with `around NAME`, which must already be tiled into build/mag with its netlist in build/spice. The cell is placed in the middle of the ring, and the inner size is the cell's bounding box with 0.15 um of clearance on every side (the metal1 spacing, because the rails of a tiled cell reach its box), rounded up to the 0.5 um tap pitch. A larger width or height can be given, and a smaller one is refused. Every port of the guarded cell is labelled again in the ring's top cell, so the ring's ports are the cell's ports with vss added where the cell has none. Where the cell's own vss rail runs along its bottom tap row, a metal1 strap joins it to the ring, so the cell does not reach the ring only through the substrate. The netlist of a guarded ring holds the guarded cell's subcircuit and one instance of it. A ring without contents is still allowed for use in a block, and then you must give its inner width and height.
 
@@ -127,9 +133,10 @@ chain::build chain_2 stages {{1 3} {4 12}}
 | pair | pattern | abba | abab, abba or 2d |
 | pair | fingers | 4 | Fingers of each device |
 | pair | width, length | 1, 0.15 | W and L of one finger in um; a leaf cell of that size must exist |
+| pair | dummies | 1 | Dummy fingers at each row end |
 | pair | sensitive | 1 | Tag for the tap ring check |
-| latch_pair | pattern | abba | abab or abba |
-| latch_pair | fingers, width, length | 4, 1, 0.15 | As for pair; the devices are nfet_01v8_lvt |
+| latch_pair | pattern | 2d | abab, abba or 2d |
+| latch_pair | fingers, width, length, dummies | 4, 1, 0.15, 1 | As for pair; the devices are nfet_01v8_lvt |
 | latch_pair | sensitive | 1 | Tag for the tap ring check |
 | mirror | device | nfet | nfet or pfet |
 | mirror | ratio | 1:4 | Two-finger units of the input and the output device |
@@ -165,19 +172,20 @@ The three chains in primitives/ have two, three and four stages. chain_4 is the 
 
 ## Parameter sweep
 
-sweep/sets.tcl tiles every tiler over its discrete parameters, and signoff/primitives.toml lists each set beside the primitives, so every set is judged in drc, lvs and pex on every run. It holds 129 sets.
+sweep/sets.tcl tiles every tiler over its discrete parameters, and signoff/primitives.toml lists each set beside the primitives, so every set is judged in drc, lvs and pex on every run. It holds 147 sets.
 
 | Tiler | Sets | Parameters |
 |---|---|---|
 | pair | 54 | nfet at L 0.15 and 0.5 um and pfet at L 0.35 um, W 1 and 2 um, each pattern, at the two smallest valid finger counts and at 16 |
-| latch_pair | 24 | L 0.15 and 0.5 um, W 1 and 2 um, abab and abba, at the two smallest valid finger counts and at 16 |
+| latch_pair | 36 | L 0.15 and 0.5 um, W 1 and 2 um, abab, abba and 2d, at the two smallest valid finger counts and at 16 |
+| pair, latch_pair | 6 | Each pattern of both tilers with two dummies at each row end |
 | mirror | 30 | Each device, length and width at ratios 1:1, 1:2, 2:1 and 2:2 (one of each unit order) and at 4:16 |
 | resistor_pair | 3 | 1, 2 and 16 segments of res_high_po_0p69 |
 | ptap_ring | 4 | Around the smallest nfet pair at its fitted size and 20 um wide, around the smallest pfet pair 20 um tall, and around a two-row pair of 16 fingers |
 | dnwell_ring | 5 | Around the smallest nfet pair at its fitted size, around the smallest latch pair 20 um wide, around the smallest nfet mirror 20 um tall, around a latch pair of 16 fingers, and around a two-stage chain, whose pfets bring their own n-well |
 | chain | 9 | On each side, each leaf width at its two smallest finger counts and at 16 or more, and chains of one, two and six stages |
 
-tests/sweep.test requires every set to be listed in the sign-off and built, and it derives the combinations that the sweep must cover from the leaf cells and the tilers' own parameter checks, so a new leaf size leaves a gap until its sets are added. A leaf width that a tiler refuses at every count needs no set, as the 0.5 um fingers, which have no dummies, are refused by the pair, latch pair and mirror tilers. For each ring tiler it requires a ring fitted around a cell of the sweep, one wider and one taller than its cell, one around a cell of 16 fingers or 16 output units or more, and one around a cell with n-well. Because the chain splits a width into the widest leaf that divides it, a 0.5 or 1 um leaf is only ever used an odd number of times, so its two smallest counts are 1 and 3. The centroid and netlist tests run on every set as well. Of the sweep, only the two-row pairs are measured by the balance bench, because their risers are placed by a search. The other sets are judged for drc, lvs and pex alone. In a run of `signoff sim signoff/primitives.toml balance --corner tt` on 2026-12-20, the worst two-row pair of the sweep was pair_pfet_l0p35_w2_2d_f4 at 0.17 %, which has the same parameters as pair_pfet_2d.
+tests/sweep.test requires every set to be listed in the sign-off and built, and it derives the combinations that the sweep must cover from the leaf cells and the tilers' own parameter checks, so a new leaf size leaves a gap until its sets are added. A leaf width that a tiler refuses at every count needs no set, as the 0.5 um fingers, which have no dummies, are refused by the pair, latch pair and mirror tilers. For each ring tiler it requires a ring fitted around a cell of the sweep, one wider and one taller than its cell, one around a cell of 16 fingers or 16 output units or more, and one around a cell with n-well. Because the chain splits a width into the widest leaf that divides it, a 0.5 or 1 um leaf is only ever used an odd number of times, so its two smallest counts are 1 and 3. The centroid and netlist tests run on every set as well. Of the sweep, only the two-row pairs and latch pairs are measured by the balance bench, because their risers are placed by a search. The other sets are judged for drc, lvs and pex alone. In a run of `signoff sim signoff/primitives.toml balance --corner tt` on 2026-12-20, the worst two-row pair of the sweep was pair_pfet_l0p35_w2_2d_f4 at 0.17 %, which has the same parameters as pair_pfet_2d. In a later run with the two-row latch pairs added, the worst of those was latch_pair_l0p15_w1_2d_f4_d2 at 0.56 % (latch_pair_l0p15_w1_2d_f4 0.51 %), and the worst cell of the bench was latch_pair_4 at 0.79 %, against the 2 % of pair_balance.
 
 In a run of `taskset -c 0,1 signoff run signoff/primitives.toml` on 2026-12-20, all 150 tiled cells and the decap unit passed drc, lvs and pex, and the run ended with SIGNOFF PASS. It took 301 s on two cores, and drc, lvs and pex were done after 178 s. With the tap ring check and its fault added, `.ci/run` on a clean clone took 9 min 6 s on two cores (taskset -c 0,1) on 2026-12-20. Its sign-off ended with SIGNOFF PASS, was done with drc after 205 s and ran the two faults in 63 s. The ring sets of primitives/ measured as follows.
 
@@ -196,7 +204,7 @@ The testbenches in benches/ are plain ngspice decks. They instantiate the tiled 
 
 | Bench | Cells | Prints |
 |---|---|---|
-| balance.sp | Every pair, latch pair and resistor pair of primitives/, and the 18 two-row pairs of the sweep | c_a_ff and c_b_ff, the capacitance of each matched net to everything else, and mismatch_pct = abs(c_a - c_b) / mean x 100, once a pair |
+| balance.sp | Every pair, latch pair and resistor pair of primitives/, and the 32 two-row pairs and latch pairs of the sweep | c_a_ff and c_b_ff, the capacitance of each matched net to everything else, and mismatch_pct = abs(c_a - c_b) / mean x 100, once a pair |
 | mirror.sp | Every mirror | error_1to1_pct and its likes, the output over input current against the nominal ratio at equal VDS, and ratio_error_pct, the one furthest from zero |
 | chain.sp | chain_4, twice | rise_ps and fall_ps, the 20 to 80 % rise and 80 to 20 % fall at the output into cload, and rise_wired_ps and fall_wired_ps into cload and 30 fF of output wiring |
 
@@ -241,7 +249,7 @@ Extraction cannot show an open ring, because Magic joins every p-tap through the
 
 Each failure is printed with the instance's name and the place of the gap, and the run ends with an error when any layout fails. Arrayed uses and lines of a .mag or .ext file that the check does not read are refused, not skipped.
 
-The check runs on every ring of primitives/ and of the sweep in tests/tap_ring.test, and on the rings of primitives/ under `make tapring`. In a run of `make tapring` on 2026-12-20, which took 9.5 s, every ring of primitives/ passed as follows.
+The check runs on every ring of primitives/ and of the sweep in tests/tap_ring.test, and on the rings of primitives/ under `make tapring`. The test also runs the supply path alone (ARUTILE_PARTS=supply) on every primitive and every set of the sweep, and on a copy of resistor_pair_2 without the straps that join its tap rows, whose top row then reaches vss only through the substrate and fails. In a run of `make tapring` on 2026-12-20, which took 9.5 s, every ring of primitives/ passed as follows.
 
 | Ring | Sensitive instance | Farthest from a contact | Tap contacts | Supply terminals | Time |
 |---|---|---|---|---|---|
