@@ -101,6 +101,8 @@ The `latch_pair` tiler draws the cross-coupled nfet pair of a CML latch on the r
 
 The divider's latch, clock and converter pairs must use the 2d pattern. In a one-row abba row device A holds both row ends, so its outer fingers lie nearer the diffusion ends than any finger of B, and the kit's stress (LOD) parameters then give an offset that is the same on every die. A layout review computed it at +1.90 mV for latch_pair_4 and +1.09 mV for latch_pair_8. The extracted netlists carry no diffusion-end distances, so no bench can see this. In the 2d pattern A and B hold the same set of distances to the diffusion ends over both rows, and the same centroid. In the abab pattern the sets differ by 20 nm, because the end column closes a row 20 nm further from its last gate than the left dummy lies from its first, and the centroids differ by one unit. A second dummy at each row end (`dummies 2`) moves every finger further from the ends, which halved the stress part in the review.
 
+The wiring of the source track adds an offset of its own once wire resistance is extracted. It was measured on 2026-12-20 from an rc extraction (`signoff extract` of a copy of the configuration with `parasitics = "rc"`) in a DC balance at tt, 27 C, with 125 uA a side, q and qb held at 0.9 V and the tail at the s pin. With the s port at the middle source column, latch_pair_l0p15_w1_2d_f4 read +0.018 mV and latch_pair_2 +0.031 mV, where latch_pair_2 read -0.79 mV with the port at the row's left end. latch_pair_4 still read -0.63 mV (-1.77 mV before), because in its abba row the end source columns each serve one finger of A.
+
 The centroid check (checks/centroid.tcl, run on every pair, latch pair and mirror by tests/centroid.test) requires the centroids of A and B to coincide within 1 nm in the abba and 2d patterns and the finger counts to keep the ratio. For every abab or 2d cell of ratio 1:1 it also measures each finger's distances to the two ends of its row's diffusion, the kit's stress parameters sa and sb, from the layout geometry, so any number of dummies is included. Over all rows, the fingers of A and of B must hold the same set of {shorter, longer} distance pairs within 25 nm, because the stress model treats sa and sb alike. The 25 nm passes the 20 nm of an abab row and nothing more. A failure prints both sets. Abba cells and mirrors of other ratios are not held to this rule, because in abba device A holds both row ends by design.
 
 The `mirror` tiler draws a ratioed mirror from two-finger units on the same rows. The ratio is given in units, input first, and the units are placed as a palindrome wherever the counts allow one, so that the centroids coincide (B B A B B for 1:4, B A B A B for 2:3). When both counts are odd no palindrome exists, and the units are interleaved with one unit of offset. Both gate straps are joined through metal3 at the left end, the input drain is tied to the gate, and the sources are tied to the rail at both dummies. A mirror is not tagged sensitive, because it carries a bias.
