@@ -156,7 +156,7 @@ proc centroid::leaf_rects {cell layers} {
     foreach layer $layers {
         if {[dict exists $mag rects $layer]} {
             foreach box [dict get $mag rects $layer] {
-                lappend boxes [lmap value $box {expr {$value * $nm}}]
+                lappend boxes [mag::scaled $box $nm]
             }
         }
     }
@@ -165,18 +165,8 @@ proc centroid::leaf_rects {cell layers} {
 
 # Place leaf rectangles by a use's transform, in nm of the layout
 proc centroid::place {boxes transform nm} {
-    lassign $transform a b c d e f
-    set placed {}
-    foreach box $boxes {
-        lassign $box x1 y1 x2 y2
-        set xa [expr {$a * $x1 + $b * $y1 + $c * $nm}]
-        set ya [expr {$d * $x1 + $e * $y1 + $f * $nm}]
-        set xb [expr {$a * $x2 + $b * $y2 + $c * $nm}]
-        set yb [expr {$d * $x2 + $e * $y2 + $f * $nm}]
-        lappend placed [list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] \
-            [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]]
-    }
-    return $placed
+    set placement [mag::transform $transform $nm]
+    return [lmap box $boxes { mag::apply $placement $box }]
 }
 
 # Ends of the diffusion strip that holds a finger's gate, from the x spans of a row

@@ -79,3 +79,33 @@ proc mag::read_file {path} {
     close $channel
     return $text
 }
+
+# Transform of a use, a b c d e f, with its offset c f turned into nm
+proc mag::transform {numbers nm} {
+    lassign $numbers a b c d e f
+    return [list $a $b [expr {$c * $nm}] $d $e [expr {$f * $nm}]]
+}
+
+# Apply an outer transform after an inner one, both with offsets in nm
+proc mag::compose {outer inner} {
+    lassign $outer a1 b1 c1 d1 e1 f1
+    lassign $inner a2 b2 c2 d2 e2 f2
+    return [list [expr {$a1 * $a2 + $b1 * $d2}] [expr {$a1 * $b2 + $b1 * $e2}] [expr {$a1 * $c2 + $b1 * $f2 + $c1}] \
+        [expr {$d1 * $a2 + $e1 * $d2}] [expr {$d1 * $b2 + $e1 * $e2}] [expr {$d1 * $c2 + $e1 * $f2 + $f1}]]
+}
+
+# Place a rectangle in nm by a transform with its offset in nm
+proc mag::apply {transform rect} {
+    lassign $transform a b c d e f
+    lassign $rect x1 y1 x2 y2
+    set xa [expr {$a * $x1 + $b * $y1 + $c}]
+    set ya [expr {$d * $x1 + $e * $y1 + $f}]
+    set xb [expr {$a * $x2 + $b * $y2 + $c}]
+    set yb [expr {$d * $x2 + $e * $y2 + $f}]
+    return [list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]]
+}
+
+# A rectangle in file units, in nm
+proc mag::scaled {rect nm} {
+    return [lmap value $rect { expr {$value * $nm} }]
+}

@@ -52,34 +52,6 @@ proc tap_ring::cell {name folder hint} {
     return $cells($name)
 }
 
-# Compose two transforms, each a b c d e f with c and f in nm
-proc tap_ring::compose {outer inner} {
-    lassign $outer a1 b1 c1 d1 e1 f1
-    lassign $inner a2 b2 c2 d2 e2 f2
-    return [list [expr {$a1 * $a2 + $b1 * $d2}] [expr {$a1 * $b2 + $b1 * $e2}] [expr {$a1 * $c2 + $b1 * $f2 + $c1}] \
-        [expr {$d1 * $a2 + $e1 * $d2}] [expr {$d1 * $b2 + $e1 * $e2}] [expr {$d1 * $c2 + $e1 * $f2 + $f1}]]
-}
-
-proc tap_ring::apply {transform rect} {
-    lassign $transform a b c d e f
-    lassign $rect x1 y1 x2 y2
-    set xa [expr {$a * $x1 + $b * $y1 + $c}]
-    set ya [expr {$d * $x1 + $e * $y1 + $f}]
-    set xb [expr {$a * $x2 + $b * $y2 + $c}]
-    set yb [expr {$d * $x2 + $e * $y2 + $f}]
-    return [list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]]
-}
-
-# Transform of a use line into the parent's nm
-proc tap_ring::use_transform {use nm} {
-    lassign [lindex $use 3] a b c d e f
-    return [list $a $b [expr {$c * $nm}] $d $e [expr {$f * $nm}]]
-}
-
-proc tap_ring::scaled {rect nm} {
-    return [lmap value $rect { expr {$value * $nm} }]
-}
-
 proc tap_ring::union {boxes} {
     if {![llength $boxes]} {
         return {}
@@ -106,14 +78,14 @@ proc tap_ring::cell_bbox {name} {
             continue
         }
         foreach rect $rects {
-            lappend boxes [scaled $rect $nm]
+            lappend boxes [mag::scaled $rect $nm]
         }
     }
     foreach use [dict get $data uses] {
         lassign $use child instance hint
         set box [dict get [cell $child [dict get $data folder] $hint] bbox]
         if {[llength $box]} {
-            lappend boxes [apply [use_transform $use $nm] $box]
+            lappend boxes [mag::apply [mag::transform [lindex $use 3] $nm] $box]
         }
     }
     return [union $boxes]
@@ -149,19 +121,19 @@ proc tap_ring::read_layout {path} {
                     continue
                 }
                 foreach rect [dict get $data rects $layer] {
-                    dict lappend shapes $class [list {*}[apply $transform [scaled $rect $nm]] $owner]
+                    dict lappend shapes $class [list {*}[mag::apply $transform [mag::scaled $rect $nm]] $owner]
                 }
             }
         }
         foreach use [dict get $data uses] {
             lassign $use child instance hint
             set child_data [cell $child [dict get $data folder] $hint]
-            set child_transform [compose $transform [use_transform $use $nm]]
+            set child_transform [mag::compose $transform [mag::transform [lindex $use 3] $nm]]
             set child_owner [list {*}$owner $instance]
             dict set instances $child_owner $child
             if {[dict exists $child_data properties sensitive] && [dict get $child_data properties sensitive] eq "1"} {
                 lappend sensitive [dict create path $child_owner cell $child \
-                    box [apply $child_transform [dict get $child_data bbox]]]
+                    box [mag::apply $child_transform [dict get $child_data bbox]]]
             }
             lappend stack [list $child $child_transform $child_owner]
         }

@@ -87,7 +87,7 @@ proc dnwell_ring::well_ring {outer_width outer_height} {
 proc dnwell_ring::join_vdd {contents inner outer_height} {
     variable tap_inset
     lassign [ptap_ring::offset $contents $inner] dx dy
-    lassign $inner left bottom right upper
+    lassign $inner - bottom - upper
     set side [grid::frame tap_height]
     set half [expr {[grid::rule via1] / 2.0 + [grid::rule via1_end]}]
     set index 0
