@@ -221,6 +221,38 @@ xresistor_pair_8_b mid open_a1_resistor_pair_8 nb_resistor_pair_8 open_b1_resist
 va_resistor_pair_8 na_resistor_pair_8 0 dc {vdd / 2} ac 1
 vb_resistor_pair_8 nb_resistor_pair_8 0 dc {vdd / 2} ac 1
 
+* coupling capacitor pairs: gate plates at the bias of the clock gates and
+* well plates at the input common mode, each plate against its twin
+vgbias gbias 0 {vdd - 0.34}
+vwbias wbias 0 {vdd - 0.3}
+
+xcap_pair_8_gate_a na_cap_pair_8_gate gbias wbias wbias cap_pair_8
+xcap_pair_8_gate_b gbias nb_cap_pair_8_gate wbias wbias cap_pair_8
+va_cap_pair_8_gate na_cap_pair_8_gate 0 dc {vdd - 0.34} ac 1
+vb_cap_pair_8_gate nb_cap_pair_8_gate 0 dc {vdd - 0.34} ac 1
+xcap_pair_8_well_a gbias gbias na_cap_pair_8_well wbias cap_pair_8
+xcap_pair_8_well_b gbias gbias wbias nb_cap_pair_8_well cap_pair_8
+va_cap_pair_8_well na_cap_pair_8_well 0 dc {vdd - 0.3} ac 1
+vb_cap_pair_8_well nb_cap_pair_8_well 0 dc {vdd - 0.3} ac 1
+
+xcap_pair_20_gate_a na_cap_pair_20_gate gbias wbias wbias cap_pair_20
+xcap_pair_20_gate_b gbias nb_cap_pair_20_gate wbias wbias cap_pair_20
+va_cap_pair_20_gate na_cap_pair_20_gate 0 dc {vdd - 0.34} ac 1
+vb_cap_pair_20_gate nb_cap_pair_20_gate 0 dc {vdd - 0.34} ac 1
+xcap_pair_20_well_a gbias gbias na_cap_pair_20_well wbias cap_pair_20
+xcap_pair_20_well_b gbias gbias wbias nb_cap_pair_20_well cap_pair_20
+va_cap_pair_20_well na_cap_pair_20_well 0 dc {vdd - 0.3} ac 1
+vb_cap_pair_20_well nb_cap_pair_20_well 0 dc {vdd - 0.3} ac 1
+
+xcap_pair_32_gate_a na_cap_pair_32_gate gbias wbias wbias cap_pair_32
+xcap_pair_32_gate_b gbias nb_cap_pair_32_gate wbias wbias cap_pair_32
+va_cap_pair_32_gate na_cap_pair_32_gate 0 dc {vdd - 0.34} ac 1
+vb_cap_pair_32_gate nb_cap_pair_32_gate 0 dc {vdd - 0.34} ac 1
+xcap_pair_32_well_a gbias gbias na_cap_pair_32_well wbias cap_pair_32
+xcap_pair_32_well_b gbias gbias wbias nb_cap_pair_32_well cap_pair_32
+va_cap_pair_32_well na_cap_pair_32_well 0 dc {vdd - 0.3} ac 1
+vb_cap_pair_32_well nb_cap_pair_32_well 0 dc {vdd - 0.3} ac 1
+
 .control
 ac lin 1 10meg 10meg
 
@@ -235,6 +267,7 @@ foreach cell pair_nfet_abba pair_nfet_abab pair_pfet_2d
 + latch_pair_l0p15_w1_2d_f4 latch_pair_l0p15_w1_2d_f8 latch_pair_l0p15_w1_2d_f16 latch_pair_l0p15_w2_2d_f4 latch_pair_l0p15_w2_2d_f8 latch_pair_l0p15_w2_2d_f16
 + latch_pair_l0p5_w1_2d_f4 latch_pair_l0p5_w1_2d_f8 latch_pair_l0p5_w1_2d_f16 latch_pair_l0p5_w2_2d_f4 latch_pair_l0p5_w2_2d_f8 latch_pair_l0p5_w2_2d_f16 latch_pair_l0p15_w1_2d_f4_d2
 + resistor_pair_2 resistor_pair_4 resistor_pair_8
++ cap_pair_8_gate cap_pair_8_well cap_pair_20_gate cap_pair_20_well cap_pair_32_gate cap_pair_32_well
   let ca = -imag(i(va_$cell)) / omega * 1e15
   let cb = -imag(i(vb_$cell)) / omega * 1e15
   let mismatch = abs(ca - cb) / ((ca + cb) / 2) * 100

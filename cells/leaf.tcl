@@ -19,6 +19,9 @@ namespace eval leaf {
 
     # decap unit: an nfet of W 2 um and L 1 um
     variable decap {2 1}
+
+    # coupling capacitor finger: a pfet of W 6 um and L 2 um
+    variable capacitor {6 2}
 }
 
 # Bottom edges of contacts of one size, centred in a span
@@ -92,6 +95,26 @@ proc leaf::gate {kind centre length bottom top {metal 1}} {
     if {$metal} {
         grid::paint mcon [expr {$centre - $licon / 2.0}] $contact_bottom [expr {$centre + $licon / 2.0}] $contact_top
     }
+}
+
+# Gate contacted along its whole length above its top edge, with li over the
+# contacts; returns the li's left and right edges
+proc leaf::long_gate {kind left length bottom top} {
+    set licon [grid::rule licon]
+    set right [expr {$left + $length}]
+    set contact_bottom [expr {$top + [grid::frame strap_licon]}]
+    set contact_top [expr {$contact_bottom + $licon}]
+    set end [grid::rule poly_licon_end]
+    grid::paint poly $left [expr {$bottom - [grid::rule poly_ext]}] $right [expr {$contact_top + $end}]
+    grid::paint [grid::device $kind gate] $left $bottom $right $top
+    set side [grid::rule poly_licon]
+    foreach edge [row_of [expr {$left + $side}] [expr {$right - $side}] $licon [grid::rule licon_space]] {
+        grid::paint polycont $edge $contact_bottom [expr {$edge + $licon}] $contact_top
+    }
+    set li_left [expr {$left + $side - [grid::rule li_licon_end]}]
+    set li_right [expr {$right - $side + [grid::rule li_licon_end]}]
+    grid::paint locali $li_left $contact_bottom $li_right $contact_top
+    return [list $li_left $li_right]
 }
 
 proc leaf::tag {role} {
@@ -260,17 +283,7 @@ proc leaf::decap {width length} {
 
     # gate with a row of contacts under the vdd rail
     set left [expr {$inset + $licon + $gap}]
-    set right [expr {$left + $length}]
-    set end [grid::rule poly_licon_end]
-    grid::paint poly $left [expr {$bottom - [grid::rule poly_ext]}] $right [expr {$contact_top + $end}]
-    grid::paint nfetlvt $left $bottom $right $top
-    set side [grid::rule poly_licon]
-    foreach edge [row_of [expr {$left + $side}] [expr {$right - $side}] $licon [grid::rule licon_space]] {
-        grid::paint polycont $edge $contact_bottom [expr {$edge + $licon}] $contact_top
-    }
-    set li_left [expr {$left + $side - [grid::rule li_licon_end]}]
-    set li_right [expr {$right - $side + [grid::rule li_licon_end]}]
-    grid::paint locali $li_left $contact_bottom $li_right $contact_top
+    lassign [long_gate nfet $left $length $bottom $top] li_left li_right
     foreach edge [row_of $li_left $li_right $licon [grid::rule mcon_space]] {
         grid::paint mcon $edge $contact_bottom [expr {$edge + $licon}] $contact_top
     }
@@ -280,6 +293,119 @@ proc leaf::decap {width length} {
     grid::port vss 2 [expr {$cell_width / 2.0}] [expr {$tap_height / 2.0}]
     grid::port vdd 1 [expr {$cell_width / 2.0}] [expr {($rail_bottom + $height) / 2.0}]
     tag decap
+    return $name
+}
+
+# N-tap stripe along x: diffusion, li and metal1, contacted away from both ends
+proc leaf::tap_stripe {y length contacts} {
+    set height [grid::frame tap_height]
+    set licon [grid::rule licon]
+    set inset [grid::frame decap_inset]
+    set contact_y [expr {$y + ($height - $licon) / 2.0}]
+    grid::paint nsd 0 [expr {$y + 0.18}] $length [expr {$y + $height - 0.18}]
+    grid::paint locali 0 $contact_y $length [expr {$contact_y + $licon}]
+    grid::paint metal1 0 $y $length [expr {$y + $height}]
+    if {!$contacts} {
+        return
+    }
+    foreach edge [row_of $inset [expr {$length - $inset}] $licon [grid::rule licon_space]] {
+        grid::paint nsc $edge $contact_y [expr {$edge + $licon}] [expr {$contact_y + $licon}]
+    }
+    foreach edge [row_of $inset [expr {$length - $inset}] $licon [grid::rule mcon_space]] {
+        grid::paint mcon $edge $contact_y [expr {$edge + $licon}] [expr {$contact_y + $licon}]
+    }
+}
+
+# Via from metal1 to metal2 painted in place, turned when the metal1 runs along x
+proc leaf::via {x y {turned 0}} {
+    set half [expr {[grid::rule via1] / 2.0}]
+    set wide [expr {$half + [grid::rule via1_end]}]
+    lassign [expr {$turned ? [list $wide $half] : [list $half $wide]}] m1_x m1_y
+    grid::paint metal1 [expr {$x - $m1_x}] [expr {$y - $m1_y}] [expr {$x + $m1_x}] [expr {$y + $m1_y}]
+    grid::paint metal2 [expr {$x - $m1_y}] [expr {$y - $m1_x}] [expr {$x + $m1_y}] [expr {$y + $m1_x}]
+    grid::paint via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Start a capacitor cell: n-well, diffusion and the n-tap stripes on both long sides
+proc leaf::capacitor_body {name width length cell_width contacts} {
+    set frame [grid::capacitor_frame $width $length]
+    grid::start $name
+    grid::paint nwell 0 0 $cell_width [dict get $frame height]
+    grid::paint pdiff 0 [dict get $frame bottom] $cell_width [dict get $frame top]
+    tap_stripe 0 $cell_width $contacts
+    tap_stripe [dict get $frame upper_tap] $cell_width $contacts
+    return $frame
+}
+
+# Capacitor finger: the well plate is the column, both tap stripes and a
+# metal2 link between them; the gate plate is the strap under the upper stripe,
+# brought out in metal2 to the top edge
+proc leaf::capacitor {width length} {
+    set name [grid::capacitor_name finger $width $length]
+    set licon [grid::rule licon]
+    set frame [capacitor_body $name $width $length [grid::finger_pitch $length] 1]
+    dict with frame {}
+
+    # source and drain column down to the lower stripe
+    column pfet [grid::frame contact_x] $bottom $top 0 [expr {$top + [grid::frame column_overhang]}]
+
+    # gate contacted along its length under the strap
+    # The mcons stay over the poly contacts, inside the li, so that the strap
+    # encloses the last one by 0.06 um where it ends at the row's end column.
+    set centre [grid::finger_gate $length]
+    set left [expr {$centre - $length / 2.0}]
+    set right [expr {$left + $length}]
+    set side [grid::rule poly_licon]
+    set contact_bottom [expr {$top + [grid::frame strap_licon]}]
+    long_gate pfet $left $length $bottom $top
+    foreach edge [row_of [expr {$left + $side}] [expr {$right - $side}] $licon [grid::rule mcon_space]] {
+        grid::paint mcon $edge $contact_bottom [expr {$edge + $licon}] [expr {$contact_bottom + $licon}]
+    }
+    grid::paint metal1 0 $strap_bottom $pitch $strap_top
+
+    # well link between the stripes
+    set half [expr {[grid::rule via1] / 2.0}]
+    set link_x [expr {$half + [grid::rule via1_end]}]
+    set tap_middle [expr {[grid::frame tap_height] / 2.0}]
+    set upper_middle [expr {$upper_tap + $tap_middle}]
+    via $link_x $tap_middle
+    via $link_x $upper_middle
+    grid::paint metal2 0 [expr {$tap_middle - $half}] [expr {2 * $link_x}] [expr {$upper_middle + $half}]
+
+    # gate exit up to the top edge
+    set strap_middle [expr {($strap_bottom + $strap_top) / 2.0}]
+    via $centre $strap_middle 1
+    grid::paint metal2 [expr {$centre - $half}] [expr {$strap_middle - $half}] [expr {$centre + $half}] $height
+    tag capacitor
+    return $name
+}
+
+# Capacitor dummy: gate tied in li to an outer column that joins both stripes in metal1
+proc leaf::capacitor_dummy {width length} {
+    set name [grid::capacitor_name dummy $width $length]
+    set licon [grid::rule licon]
+    set rail [grid::frame dummy_rail_x]
+    set centre [grid::snap [expr {[grid::frame dummy_gate_x] + $length / 2.0}]]
+    set frame [capacitor_body $name $width $length [grid::dummy_width $length] 1]
+    dict with frame {}
+
+    lassign [column pfet $rail $bottom $top 0 $height] li_bottom li_top
+    set tie_bottom [expr {$top + [grid::frame strap_licon]}]
+    grid::paint locali $rail $li_top [expr {$rail + $licon}] [expr {$tie_bottom + $licon}]
+    set end [grid::rule li_licon_end]
+    grid::paint locali $rail [expr {$tie_bottom - $end}] [expr {$centre + $licon / 2.0}] [expr {$tie_bottom + $licon + $end}]
+    gate pfet $centre $length $bottom $top 0
+    tag dummy
+    return $name
+}
+
+# Last column of a capacitor row, on the lower stripe; too narrow for tap contacts
+proc leaf::capacitor_end {width length} {
+    set name [grid::capacitor_name end $width]
+    set frame [capacitor_body $name $width $length [grid::frame end_width] 0]
+    dict with frame {}
+    column pfet [grid::frame contact_x] $bottom $top 0 [expr {$top + [grid::frame column_overhang]}]
+    tag end
     return $name
 }
 
@@ -325,7 +451,9 @@ proc leaf::draw_all {folder} {
     variable decap
     lappend names [decap {*}$decap]
     lappend names [tap substrate_tap psd psc {}] [tap nwell_tap nsd nsc nwell] [corner]
-    lappend names [resistor 0p69]
+    variable capacitor
+    lappend names [capacitor {*}$capacitor] [capacitor_dummy {*}$capacitor] [capacitor_end {*}$capacitor]
+    lappend names [resistor 0p69] [resistor 0p35]
     lappend names {*}[vias]
     foreach name $names {
         load $name

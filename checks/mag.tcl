@@ -73,6 +73,25 @@ proc mag::read {who path} {
     return [dict create scale [expr {$nm / 1000.0}] nm $nm uses $uses rects $rects properties $properties]
 }
 
+# Path of a cell's layout in the first folder that holds it
+proc mag::find {who name folders} {
+    set tried {}
+    foreach folder $folders {
+        if {$folder eq ""} {
+            continue
+        }
+        set candidate [file join $folder $name.mag]
+        if {$candidate in $tried} {
+            continue
+        }
+        lappend tried $candidate
+        if {[file isfile $candidate]} {
+            return $candidate
+        }
+    }
+    error "$who: no layout of $name ([join $tried {, }])"
+}
+
 proc mag::read_file {path} {
     set channel [open $path]
     set text [::read $channel]

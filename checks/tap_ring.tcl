@@ -28,22 +28,7 @@ proc tap_ring::cell {name folder hint} {
     if {[info exists cells($name)]} {
         return $cells($name)
     }
-    set path {}
-    set tried {}
-    foreach place [list $hint $folder {*}$folders] {
-        if {$place eq ""} {
-            continue
-        }
-        set candidate [file join $place $name.mag]
-        lappend tried $candidate
-        if {[file isfile $candidate]} {
-            set path $candidate
-            break
-        }
-    }
-    if {$path eq ""} {
-        error "tap_ring: no layout of $name ([join $tried {, }])"
-    }
+    set path [mag::find tap_ring $name [list $hint $folder {*}$folders]]
     set data [mag::read tap_ring $path]
     dict set data path $path
     dict set data folder [file dirname $path]

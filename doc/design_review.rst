@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below carries forward the ten findings of "Design review of the first plan", with the failing case, its severity, the fix that the arutile architecture now holds, and the test or run that covers it. So far the leaf cells, the pair, latch pair, mirror, resistor pair, p-tap ring, deep n-well ring and inverter chain tilers, the centroid test and the tap ring check with their planted faults, and the balance, mirror and chain testbenches are built. The chain bench covers finding 10 for the driver alone, and the tap ring check covers finding 4 on the rings of the library. The other findings concern the sizing script, the lo bench, the block layout and the CI time, so each of those rows names the check that will cover it and says that it is not built yet.
+The table below carries forward the ten findings of "Design review of the first plan", with the failing case, its severity, the fix that the arutile architecture now holds, and the test or run that covers it. So far the leaf cells, the pair, latch pair, mirror, resistor pair, p-tap ring, deep n-well ring, inverter chain and coupling capacitor pair tilers, the centroid test and the tap ring check with their planted faults, and the balance, mirror and chain testbenches are built. The chain bench covers finding 10 for the driver alone, and the tap ring check covers finding 4 on the rings of the library. The other findings concern the sizing script, the lo bench, the block layout and the CI time, so each of those rows names the check that will cover it and says that it is not built yet.
 
 Findings of the first plan
 --------------------------

@@ -139,6 +139,9 @@ mirror::build mirror_pfet_l0p35_w2_4to16 device pfet length 0.35 width 2 ratio 4
 resistor_pair::build resistor_pair_0p69_s1 resistor 0p69 segments 1
 resistor_pair::build resistor_pair_0p69_s2 resistor 0p69 segments 2
 resistor_pair::build resistor_pair_0p69_s16 resistor 0p69 segments 16
+resistor_pair::build resistor_pair_0p35_s1 resistor 0p35 segments 1
+resistor_pair::build resistor_pair_0p35_s2 resistor 0p35 segments 2
+resistor_pair::build resistor_pair_0p35_s16 resistor 0p35 segments 16
 
 # Tile chains: each leaf width at its two smallest counts and at 16 or more, one to six stages
 chain::build chain_s1_w0p5_f1 stages {{0.5 0.5}}
@@ -151,6 +154,12 @@ chain::build chain_s1_w1_f17 stages {{17 17}}
 chain::build chain_s1_w2_f16 stages {{32 32}}
 chain::build chain_s6 stages {{0.5 1} {1 2} {2 4} {4 8} {8 16} {16 32}}
 
+# Tile capacitor pairs at 1, 2 and 16 fingers, and with two dummies at each row end
+cap_pair::build cap_pair_f1 fingers 1
+cap_pair::build cap_pair_f2 fingers 2
+cap_pair::build cap_pair_f16 fingers 16
+cap_pair::build cap_pair_f2_d2 fingers 2 dummies 2
+
 # Tile rings around a cell of the sweep: fitted, wider, taller, around a large cell and around an n-well
 ptap_ring::build ptap_ring_fit around pair_nfet_l0p15_w1_abab_f2
 ptap_ring::build ptap_ring_w20 around pair_nfet_l0p15_w1_abab_f2 width 20
@@ -161,3 +170,4 @@ dnwell_ring::build dnwell_ring_w20 around latch_pair_l0p15_w1_abab_f2 width 20
 dnwell_ring::build dnwell_ring_h20 around mirror_nfet_l0p15_w1_1to1 height 20
 dnwell_ring::build dnwell_ring_f16 around latch_pair_l0p5_w2_abba_f16
 dnwell_ring::build dnwell_ring_nwell around chain_s2_f2
+ptap_ring::build ptap_ring_cap around cap_pair_f2

@@ -38,7 +38,7 @@ test bench-balance-1 {each pair prints its capacitances and one mismatch} -body 
     set caps [capacitances $output]
     puts "  balance on stand-ins: $caps"
     list $status [dict size $caps] [llength [printed $output mismatch_pct]]
-} -result {0 41 41}
+} -result {0 47 47}
 
 # Hand value: 2.0 and 2.0405 fF differ by 0.0405 fF over a mean of 2.02025 fF, 2.0047 %
 test bench-balance-2 {a pair just past the 2 % limit reads 2.0047 %} -body {
@@ -60,6 +60,18 @@ test bench-balance-4 {a resistor counts with its far end open} -body {
     lassign [dict get [capacitances $output] resistor_pair_2] a b
     list [near $a 4.0 0.01] [near $b 4.1 0.01]
 } -result {1 1}
+
+# Hand values: the gate plate of the 20-finger stand-in sees its 500 fF to the
+# well plate, which sits at its bias; the well plate sees the same 500 fF to
+# its gate plate, also at its bias, and its own 40 fF to ground, 540 fF
+test bench-balance-cap {a capacitor pair's gate and well plates read their own plate's capacitance} -body {
+    lassign [run_standins benches/balance.sp $balance_standins] status output
+    set caps [capacitances $output]
+    lmap {entry value} [list cap_pair_20_gate 500 cap_pair_20_well 540] {
+        lassign [dict get $caps $entry] a b
+        list [near $a $value 0.01] [near $b $value 0.01]
+    }
+} -result {{1 1} {1 1}}
 
 test bench-balance-missing {a pair missing from the cells stops the run} -body {
     set cut [regsub {\.subckt resistor_pair_8 .*?\.ends\n} $balance_standins {}]

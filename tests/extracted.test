@@ -114,16 +114,20 @@ test extracted-mirror {each mirror's ratio at tt without mismatch is its width r
 # The sign-off's LVS does not compare resistor bodies, so the extracted length
 # of every segment is held to the schematic's here
 test extracted-resistor-length {every extracted segment of the resistor pairs has the schematic's length} -body {
-    set names {resistor_pair_2 resistor_pair_4 resistor_pair_8}
-    if {[catch {exec signoff extract signoff/primitives.toml {*}$names 2>@1} output]} {
+    set names {resistor_pair_2 0p69 resistor_pair_4 0p69 resistor_pair_8 0p69
+        resistor_pair_0p35_s1 0p35 resistor_pair_0p35_s2 0p35 resistor_pair_0p35_s16 0p35}
+    if {[catch {exec signoff extract signoff/primitives.toml {*}[dict keys $names] 2>@1} output]} {
         error "signoff extract failed: $output"
     }
-    set expected [grid::resistor 0p69 length]
     set found {}
-    foreach name $names {
+    dict for {name kind} $names {
+        set model [grid::resistor $kind model]
         set lengths {}
         foreach line [split [read_text build/extracted/$name.spice] \n] {
-            if {[regexp {sky130_fd_pr__res_high_po_0p69 .*l=([0-9.]+)} $line -> length]} {
+            if {[regexp {^X\S+ \S+ \S+ \S+ (\S+) .*l=([0-9.]+)} $line -> found_model length]} {
+                if {$found_model ne $model} {
+                    error "$name holds $found_model, not $model"
+                }
                 lappend lengths $length
             }
         }
@@ -131,6 +135,6 @@ test extracted-resistor-length {every extracted segment of the resistor pairs ha
         lappend found [llength $lengths] [lsort -unique $lengths]
     }
     set found
-} -result [list 6 5.2 10 5.2 18 5.2]
+} -result [list 6 5.2 10 5.2 18 5.2 4 10.4 6 10.4 34 10.4]
 
 cleanupTests

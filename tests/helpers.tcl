@@ -48,7 +48,7 @@ proc tiler_calls {paths} {
         set child [interp create -safe]
         $child eval {
             set ::calls {}
-            foreach tiler {pair latch_pair mirror resistor_pair ptap_ring dnwell_ring chain} {
+            foreach tiler {pair latch_pair mirror resistor_pair ptap_ring dnwell_ring chain cap_pair} {
                 namespace eval $tiler {}
                 proc ${tiler}::build {name args} "lappend ::calls \[list $tiler \$name \$args\]"
             }

@@ -66,6 +66,17 @@ proc frame {name} {
         set decap [grid::decap_frame [string map {p .} $width] [string map {p .} $length]]
         return [list [dict get $decap width] [dict get $decap height]]
     }
+    if {[regexp {^capacitor_(finger|dummy)_w([0-9p]+)_l([0-9p]+)$} $name -> role width length]} {
+        set length [string map {p .} $length]
+        set height [dict get [grid::capacitor_frame [string map {p .} $width] $length] height]
+        if {$role eq "finger"} {
+            return [list [grid::finger_pitch $length] $height]
+        }
+        return [list [grid::dummy_width $length] $height]
+    }
+    if {[regexp {^capacitor_end_w([0-9p]+)$} $name -> width]} {
+        return [list [grid::frame end_width] [dict get [grid::capacitor_frame [string map {p .} $width] 0] height]]
+    }
     if {[regexp {^resistor_w([0-9p]+)_l[0-9p]+$} $name -> kind]} {
         return [list [grid::resistor $kind pitch] [grid::resistor_height $kind]]
     }
@@ -127,6 +138,23 @@ test leaf-decap {the decap unit is 1.65 um across and has its own schematic} -bo
     set schematic [read_text cells/decap_nfet_w2_l1.spice]
     list [dict get $decap width] [regexp {\nXM0 vss vdd vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1\n} $schematic]
 } -result {1.650 1}
+
+# Hand values: a W 6 um finger has 0.6 um tap stripes on both long sides,
+# 0.15 um from the stripe to the diffusion below and 0.65 um above for the
+# gate strap, so 0.6 + 0.15 + 6 + 0.65 + 0.6 = 8 um; its pitch is L plus a
+# contact and two contact-to-gate spaces, 2 + 0.17 + 0.11 = 2.28, 2.3 on the grid
+test leaf-capacitor {the capacitor finger is 2.3 um by 8 um, with dummy and end cells} -body {
+    set frame [grid::capacitor_frame 6 2]
+    list [dict get $frame pitch] [dict get $frame height] \
+        [lmap name {capacitor_finger_w6_l2 capacitor_dummy_w6_l2 capacitor_end_w6} { file isfile cells/$name.mag }]
+} -result {2.300 8.000 {1 1 1}}
+
+# Hand value: 10.24 um of body between two heads of 2.18 um, 14.6 um, at a
+# pitch of 0.35 um plus the 0.51 um space of the 0p69 segment, 0.9 on the grid
+test leaf-resistor-0p35 {the 0p35 segment is 0.9 um by 14.6 um and extracts at l 10.4 um} -body {
+    list [grid::resistor 0p35 pitch] [grid::resistor_height 0p35] [grid::resistor 0p35 length] \
+        [file isfile cells/resistor_w0p35_l10p4.mag]
+} -result {0.9 14.600 10.4 1}
 
 test leaf-narrow {the 0.5 um fingers have end cells and no dummies} -body {
     lmap name {nfet_finger_w0p5_l0p15 nfet_end_w0p5 nfet_dummy_w0p5_l0p15 pfet_finger_w0p5_l0p35 pfet_end_w0p5 pfet_dummy_w0p5_l0p35} {

@@ -10,6 +10,7 @@ source tilers/spice.tcl
 source tilers/ptap_ring.tcl
 source tilers/dnwell_ring.tcl
 source tilers/chain.tcl
+source tilers/cap_pair.tcl
 
 # Read one subcircuit: ports and devices with their pins, model, and W and L or l
 proc read_subckt {path} {
@@ -235,6 +236,40 @@ dict for {name entry} [dict merge $primitives $sweep] {
                 lassign [read_subckt build/spice/$name.spice] ports devices
                 lsort -unique [lmap device $devices { list [dict get $device model] [dict get $device l] }]
             } -result [list [list [grid::device nfet model] 0.15] [list [grid::device pfet model] 0.35]]
+        }
+        cap_pair {
+            set params [dict merge $cap_pair::defaults $params]
+            set fingers [dict get $params fingers]
+            set width [dict get $params width]
+            set length [dict get $params length]
+            set dummies [expr {2 * [dict get $params dummies]}]
+            set expected {}
+            foreach side {a b} {
+                lappend expected [list g$side w$side $fingers] [list w$side w$side $dummies]
+            }
+
+            test netlist-$name-plates "$name: each capacitor has $fingers fingers between its plates and $dummies shorted dummies" -body {
+                lassign [read_subckt build/spice/$name.spice] ports devices
+                set found {}
+                foreach device $devices {
+                    lassign [dict get $device pins] d g s b
+                    if {$d ne $s || $d ne $b} {
+                        error "[dict get $device name] has drain $d, source $s and body $b, not one well plate"
+                    }
+                    dict incr found [list $g $d]
+                }
+                puts "  $name: [join [lmap {key count} $found { list {*}$key $count }] {, }]"
+                list $ports [lsort [lmap {key count} $found { list {*}$key $count }]]
+            } -result [list "ga gb wa wb" [lsort $expected]]
+
+            test netlist-$name-kind "$name: every device is the pfet model at W $width and L $length" -body {
+                lassign [read_subckt build/spice/$name.spice] ports devices
+                lsort -unique [lmap device $devices { list [dict get $device model] [dict get $device w] [dict get $device l] }]
+            } -result [list [list [grid::device pfet model] $width $length]]
+
+            test netlist-$name-tag "$name: the layout is tagged sensitive" -body {
+                regexp -all -inline {(?n)^string sensitive .*$} [read_text build/mag/$name.mag]
+            } -result {{string sensitive 1}}
         }
         ptap_ring - dnwell_ring {
             set params [dict merge [set ${tiler}::defaults] $params]

@@ -32,7 +32,7 @@ proc refusal {name} {
 
 test params-0 {the cases ran in Magic} -body {
     list $status [dict size $refusals]
-} -result {0 88}
+} -result {0 101}
 
 foreach {name pattern} {
     zero_fingers {pair: fingers must be a whole number of at least 1 a device, not '0'}
@@ -113,6 +113,18 @@ foreach {name pattern} {
     ring_past_bound {ptap_ring: the cell would be about 200.70 x 199.70 um, 40080 um2, over *}
     dnwell_past_bound {dnwell_ring: the cell would be about 200.70 x 199.70 um, 40080 um2, over *}
     ring_around_past_bound {ptap_ring: the cell would be about 200.70 x 199.70 um, 40080 um2, over *}
+    cap_zero {cap_pair: fingers must be a whole number of at least 1 a capacitor, not '0'}
+    cap_fraction {cap_pair: fingers must be a whole number of at least 1 a capacitor, not '2.5'}
+    cap_length {cap_pair: length 0.345 um is under the pfet minimum of 0.35 um}
+    cap_nfet {cap_pair: each capacitor's n-well is its plate, so the device must be a pfet, not 'nfet'}
+    cap_device {cap_pair: unknown device 'pmos'*}
+    cap_kit {kit 'nokit' is not drawn here*}
+    cap_leaf {cap_pair: no leaf cell capacitor_finger_w6_l0p5 for a capacitor finger of W 6 um and L 0.5 um}
+    cap_width {cap_pair: width must be a positive number of um, not 'six'}
+    cap_no_dummy {cap_pair: dummies must be a whole number of at least 1 at each row end, not '0'}
+    cap_unknown {cap_pair: unknown parameter 'pattern'}
+    cap_huge {cap_pair: the cell would be about 4600012.00 x 8.30 um, 38180100 um2, over the 40000 um2 that a tiled cell may take}
+    cap_past_bound {cap_pair: the cell would be about 4823.60 x 8.30 um, 40036 um2, over *}
 } {
     test params-$name "refused: $name" -body {
         refusal $name
@@ -136,8 +148,11 @@ foreach name {ring_at_limit dnwell_at_limit ring_at_bound dnwell_at_bound} {
 # 1.55 um plus 1 um a finger long, 2 um more once its taps are rounded up,
 # and 3.4 um tall, so 11762 fingers take 39995.6 um2; a 1:5679 mirror is
 # 9090 um by 4.4 um; 1460 resistor segments are 3506.5 um by 11.4 um; and a
-# chain whose second nfet is 23858 um wide is 5970 um by 6.7 um
-foreach name {pair_at_bound latch_at_bound mirror_at_bound resistor_at_bound chain_at_bound} {
+# chain whose second nfet is 23858 um wide is 5970 um by 6.7 um. A capacitor
+# pair of 1045 fingers a side is two rows of 2 x 2.35 + 1045 x 2.3 + 0.25 um
+# with 0.2 um of n-well at both ends and 1.3 um between the wells, 4819 um by
+# 8.3 um, 39997.7 um2
+foreach name {pair_at_bound latch_at_bound mirror_at_bound resistor_at_bound chain_at_bound cap_at_bound} {
     test params-$name "accepted by the check: $name" -body {
         lindex [refusal $name] 0
     } -result accepted
@@ -156,7 +171,7 @@ test params-nothing-written {no refused call wrote a file} -body {
 # n-well of a pfet cell overhangs it by 0.2 um at both ends, and a ring's frame
 # is its p-ring's inner area with the ring's border around it
 source checks/tap_ring.tcl
-foreach library {grid spice pair latch_pair mirror resistor_pair ptap_ring dnwell_ring chain} {
+foreach library {grid spice pair latch_pair mirror resistor_pair ptap_ring dnwell_ring chain cap_pair} {
     source [file join tilers $library.tcl]
 }
 
@@ -187,6 +202,10 @@ proc estimate {tiler options mag} {
         chain {
             return [chain::extent [dict get [chain::check estimate $options] fingers]]
         }
+        cap_pair {
+            dict with params {}
+            return [cap_pair::extent $fingers $width $length $dummies]
+        }
         ptap_ring - dnwell_ring {
             set border [expr {$tiler eq "ptap_ring" ? 0.6 : 2.1}]
             lassign [dict get $mag properties inner] left bottom right upper
@@ -209,7 +228,7 @@ test params-frame {the estimated frame of every primitive and sweep set matches 
         }
     }
     list [dict size $sets] [join $wrong \n]
-} -result {168 {}}
+} -result {179 {}}
 
 file delete -force $out $guarded
 cleanupTests

@@ -9,6 +9,7 @@ source tilers/resistor_pair.tcl
 source tilers/ptap_ring.tcl
 source tilers/dnwell_ring.tcl
 source tilers/chain.tcl
+source tilers/cap_pair.tcl
 
 # Read a configuration's library cells
 proc listed_cells {path} {
@@ -175,6 +176,41 @@ proc sweep_gaps {sets} {
         }
         if {!$large} {
             lappend gaps "resistor_pair $resistor 8 segments or more"
+        }
+    }
+
+    # capacitor pairs: each finger leaf at 1 and 2 fingers and at 16 or more,
+    # and with two dummies at each row end
+    set have [set_keys $sets cap_pair {width length fingers dummies}]
+    foreach path [lsort [glob -nocomplain cells/capacitor_finger_w*_l*.mag]] {
+        if {![regexp {_w([0-9p]+)_l([0-9p]+)\.mag$} $path -> width length]} {
+            continue
+        }
+        set width [string map {p .} $width]
+        set length [string map {p .} $length]
+        set want {1 2}
+        set large 0
+        set doubled 0
+        foreach key $have {
+            lassign $key w l fingers dummies
+            if {$w == $width && $l == $length} {
+                set want [lsearch -all -inline -not -exact $want $fingers]
+                if {$fingers >= 16} {
+                    set large 1
+                }
+                if {$dummies >= 2} {
+                    set doubled 1
+                }
+            }
+        }
+        foreach fingers $want {
+            lappend gaps "cap_pair W $width L $length $fingers fingers"
+        }
+        if {!$large} {
+            lappend gaps "cap_pair W $width L $length 16 fingers or more"
+        }
+        if {!$doubled} {
+            lappend gaps "cap_pair W $width L $length with two dummies at each row end"
         }
     }
 
@@ -376,8 +412,22 @@ test sweep-gap-4 {a resistor pair of 7 segments, just under 8, leaves a gap} -bo
     sweep_gaps $changed
 } -result {{resistor_pair 0p69 8 segments or more}}
 
+test sweep-gap-cap-1 {a capacitor pair sweep without one finger has a gap} -body {
+    sweep_gaps [dict remove $sweep cap_pair_f1]
+} -result {{cap_pair W 6 L 2 1 fingers}}
+
+test sweep-gap-cap-2 {a capacitor pair of 15 fingers, just under 16, leaves a gap} -body {
+    set changed $sweep
+    dict set changed cap_pair_f16 params {fingers 15}
+    sweep_gaps $changed
+} -result {{cap_pair W 6 L 2 16 fingers or more}}
+
+test sweep-gap-cap-3 {a capacitor pair sweep with one dummy at each row end has a gap} -body {
+    sweep_gaps [dict remove $sweep cap_pair_f2_d2]
+} -result {{cap_pair W 6 L 2 with two dummies at each row end}}
+
 test sweep-gap-5 {p-tap rings with a size given on every set have gaps} -body {
-    sweep_gaps [dict remove $sweep ptap_ring_fit ptap_ring_f16]
+    sweep_gaps [dict remove $sweep ptap_ring_fit ptap_ring_f16 ptap_ring_cap]
 } -result {{ptap_ring fitted around a cell} {ptap_ring around a cell of 16 fingers or more}}
 
 test sweep-gap-6 {a deep n-well ring around 8 fingers, under 16, leaves a gap} -body {

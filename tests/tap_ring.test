@@ -191,7 +191,7 @@ foreach line [split $output \n] {
 test tap_ring-rings {every ring of the primitives and the sweep passes} -body {
     set passed [regexp -all -inline -line {^arutile: tap_ring: PASS (\S+)$} $output]
     list $status [llength $rings] [lsort [lmap {line name} $passed { set name }]]
-} -result [list 0 15 $rings]
+} -result [list 0 16 $rings]
 
 # Every primitive and sweep set, supply path alone, in four Magic runs at once
 set every [lsort [dict keys [dict merge [primitive_parameters] [sweep_parameters]]]]

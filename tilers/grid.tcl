@@ -20,7 +20,8 @@ namespace eval grid {
         head 0.6 column 0.23 column_overhang 0.025 contact_x 0.03 end_width 0.25 \
         strap_licon 0.235 tap_length 0.5 tap_height 0.6 \
         dummy_gate_x 0.31 dummy_rail_x 0.06 track_line 0.16 \
-        decap_inset 0.1 decap_diff 0.7 decap_rail 0.5]
+        decap_inset 0.1 decap_diff 0.7 decap_rail 0.5 \
+        cap_gap 0.15 cap_tap 0.65]
 
     # device kinds
     variable devices [dict create \
@@ -32,7 +33,9 @@ namespace eval grid {
     # poly resistor segments: body drawn 0.16 um under the model length that Magic extracts
     variable resistors [dict create \
         0p69 [dict create model sky130_fd_pr__res_high_po_0p69 width 0.69 body 5.04 length 5.2 \
-                  head 2.18 pitch 1.2 contact_x 0.08 contact_y 0.09 pad 0.04]]
+                  head 2.18 pitch 1.2 contact_x 0.08 contact_y 0.09 pad 0.04] \
+        0p35 [dict create model sky130_fd_pr__res_high_po_0p35 width 0.35 body 10.24 length 10.4 \
+                  head 2.18 pitch 0.9 contact_x 0.09 contact_y 0.09 pad 0.04]]
 
     # the only kit these cells are drawn for
     variable kit sky130A
@@ -164,6 +167,26 @@ proc grid::decap_frame {width length} {
     set cell_width [up [expr {2 * ([frame decap_inset] + $licon + [rule licon_gate]) + $length}]]
     set height [up [expr {$rail + [frame decap_rail]}]]
     return [dict create width $cell_width height $height bottom $bottom top $top rail $rail]
+}
+
+# Frame of a capacitor cell: an n-tap stripe on each long side, the diffusion
+# between them and the gate strap under the upper stripe
+proc grid::capacitor_frame {width length} {
+    set tap [frame tap_height]
+    set bottom [expr {$tap + [frame cap_gap]}]
+    set top [expr {$bottom + $width}]
+    set strap [expr {$top + [frame strap_licon] - [rule m1_mcon]}]
+    set upper [expr {$top + [frame cap_tap]}]
+    return [dict create pitch [finger_pitch $length] height [snap [expr {$upper + $tap}]] \
+        bottom [snap $bottom] top [snap $top] strap_bottom [snap $strap] \
+        strap_top [snap [expr {$strap + [rule via1]}]] upper_tap [snap $upper]]
+}
+
+proc grid::capacitor_name {role width {length 0}} {
+    if {$role eq "end"} {
+        return "capacitor_end_w[size_name $width]"
+    }
+    return "capacitor_${role}_w[size_name $width]_l[size_name $length]"
 }
 
 proc grid::decap_name {width length} {

@@ -85,6 +85,18 @@ set cases [list \
     ring_around_past_bound {ptap_ring::build bad_ring around pair_nfet_abba width 199.5 height 198.5 folder @guarded} \
     ring_at_bound {ptap_ring::build ring_at_bound width 199 height 198.5 folder @guarded} \
     dnwell_at_bound {dnwell_ring::build dnwell_at_bound width 196 height 195.5 folder @guarded} \
+    cap_zero {cap_pair::build bad_cap fingers 0} \
+    cap_fraction {cap_pair::build bad_cap fingers 2.5} \
+    cap_length {cap_pair::build bad_cap length 0.345} \
+    cap_nfet {cap_pair::build bad_cap device nfet} \
+    cap_device {cap_pair::build bad_cap device pmos} \
+    cap_kit {cap_pair::build bad_cap kit nokit} \
+    cap_leaf {cap_pair::build bad_cap length 0.5} \
+    cap_width {cap_pair::build bad_cap width six} \
+    cap_no_dummy {cap_pair::build bad_cap dummies 0} \
+    cap_unknown {cap_pair::build bad_cap pattern abba} \
+    cap_huge {cap_pair::build c2 fingers 1000000} \
+    cap_past_bound {cap_pair::build bad_cap fingers 1046} \
 ]
 
 # Sets at the bound whose tiling would take long, checked but not drawn
@@ -94,6 +106,7 @@ set checked [list \
     mirror_at_bound {mirror::check mirror_at_bound {ratio 1:5679}} \
     resistor_at_bound {resistor_pair::check resistor_at_bound {segments 1460}} \
     chain_at_bound {chain::check chain_at_bound {stages {{0.5 2.5} {23858 1}}}} \
+    cap_at_bound {cap_pair::check cap_at_bound {fingers 1045}} \
 ]
 
 # Try each call, writing into the scratch folder or beside the guarded cells

@@ -171,3 +171,21 @@ ca a2 0 4f
 rb b1 b2 24k
 cb b2 0 4f
 .ends
+.subckt cap_pair_8 ga gb wa wb
+cga ga wa 200f
+cgb gb wb 200f
+cwa wa 0 20f
+cwb wb 0 20f
+.ends
+.subckt cap_pair_20 ga gb wa wb
+cga ga wa 500f
+cgb gb wb 500f
+cwa wa 0 40f
+cwb wb 0 40f
+.ends
+.subckt cap_pair_32 ga gb wa wb
+cga ga wa 800f
+cgb gb wb 800f
+cwa wa 0 60f
+cwb wb 0 60f
+.ends

@@ -71,9 +71,14 @@ Every leaf cell is drawn by cells/leaf.tcl with Magic paint commands and no kit 
 | substrate_tap, nwell_tap | A p-tap or n-tap stripe with metal1 over the whole cell |
 | ptap_corner | The corner piece of a p-tap ring |
 | resistor_w0p69_l5p2 | One res_high_po_0p69 segment along y, with a contact head and a metal1 pad at each end |
+| resistor_w0p35_l10p4 | One res_high_po_0p35 segment, for the high-value clock bias resistors |
+| capacitor_finger_w6_l2 | One pfet_01v8_lvt gate of W 6 um and L 2 um in n-well, for the clock coupling capacitors, with an n-tap stripe along each long side |
+| capacitor_dummy_w6_l2, capacitor_end_w6 | The dummy gate and the last contact column of a capacitor row |
 | via_li_m1, via_m1_m2, via_m2_m3 | Via stacks, centred on their origin |
 
-The resistor body is drawn 5.04 um long, because Magic extracts the model length of a res_high_po as the drawn body plus 0.16 um. Each segment is therefore sky130_fd_pr__res_high_po_0p69 with l=5.2, 2.97 kOhm in an ngspice operating point at tt, 27 C. Its heads are 2.18 um long, just over the 2.16 um that a poly resistor contact needs, so the frame of 1.2 x 9.4 um lies on the placement grid.
+The resistor body is drawn 5.04 um long, because Magic extracts the model length of a res_high_po as the drawn body plus 0.16 um. Each segment is therefore sky130_fd_pr__res_high_po_0p69 with l=5.2, 2.97 kOhm in an ngspice operating point at tt, 27 C. Its heads are 2.18 um long, just over the 2.16 um that a poly resistor contact needs, so the frame of 1.2 x 9.4 um lies on the placement grid. The 0p35 segment has the same heads and a body drawn 10.24 um long, so it extracts as sky130_fd_pr__res_high_po_0p35 with l=10.4, 11.31 kOhm in an ngspice operating point at tt, 27 C. Seven segments in series make about 79 kOhm, the value of a clock bias resistor. Its frame is 0.9 x 14.6 um, keeping the 0.51 um space between bodies of the 0p69 segment.
+
+The capacitor finger is the unit of the clock coupling capacitors. Its source and drain column, both n-tap stripes and the n-well are the well plate, and its gate is the other plate. The gate is contacted along its whole 2 um length under a metal1 strap, which a metal2 line takes up over the upper tap stripe to the top edge. The column runs down into the lower stripe in metal1, and a metal2 line over the column joins the two stripes, because the gate strap lies between the column and the upper stripe. The frame is 2.3 x 8 um. The stripes lie 0.15 um below and 0.65 um above the diffusion, so no point under the gate lies more than 3.58 um from a tap. In the dummy the gate is tied in li to an outer column, which joins both stripes in metal1 over the full height. The end cell is too narrow for tap contacts, so its stripes carry diffusion, li and metal1 alone.
 
 The decap unit is 1.65 x 3.45 um. A p-tap stripe under a metal1 rail on vss runs along its bottom, and a metal1 rail on vdd that covers the gate contacts runs along its top. Both contact columns stand 0.1 um inside the cell's sides, and their metal1 runs out to the sides and down into the vss rail. Units placed side by side therefore share diffusion, and their rails and columns merge into one row under a supply strap, while every contact keeps its spacing across the joint. The unit is signed off as a listed cell against its own schematic, cells/decap_nfet_w2_l1.spice. tests/decap.test measures it at 15.5 fF at tt, 27 C and 1.2 V, against 16.65 fF by hand from its gate area and the model's oxide thickness. A row of three abutted units passed drc and lvs in a signoff run while the unit was drawn. That row is not part of the sign-off.
 
@@ -81,7 +86,7 @@ Magic accepts a layer name that it does not know with only a warning. The drawin
 
 ## Primitives
 
-Seven tilers are built so far. Each runs inside Magic, refuses bad parameters with a message before it writes anything, and prints its progress as it goes.
+Eight tilers are built so far. Each runs inside Magic, refuses bad parameters with a message before it writes anything, and prints its progress as it goes.
 
 The `pair` tiler places two matched devices from nfet_01v8_lvt or pfet_01v8_lvt fingers. It draws three patterns, all built from two-finger units:
 
@@ -117,6 +122,8 @@ The `dnwell_ring` tiler isolates a cell's nfets from the substrate. A deep n-wel
 
 Neither ring is ever tagged sensitive, and a guarded cell keeps its own tag, because the ring only places it and does not change it.
 
+The `cap_pair` tiler draws the two coupling capacitors of the clock inputs, a for clk_p and b for clk_n. Each capacitor is one row of capacitor fingers in an n-well of its own, because the well is one plate and the two cannot share it. A row holds a dummy finger at each end, or more where `dummies` asks for them, and the fingers and end column between them. Because the fingers carry their tap stripes, every capacitor has n-taps along both long sides. The second capacitor is the mirror image of the first about the cell's middle, with the wells 1.3 um apart (1.27 um is needed). The gate exits of each capacitor's fingers meet a metal2 bus along the top of the cell, and the lower tap stripe carries the well plate along the bottom. The dummies have gate, source, drain and body on the well plate. The cell is tagged sensitive by default, because a mismatch between the two capacitors becomes a clock offset. The tiler refuses an nfet, whose well would not be a plate, and a length or width for which no capacitor leaf is drawn.
+
 The `chain` tiler draws a tapered chain of inverters from nfet_01v8_lvt fingers at L 0.15 um and pfet_01v8_lvt fingers at L 0.35 um, one stage after another along x. You give the Wn and Wp of each stage in um. Each width is drawn as whole fingers of the widest leaf width that divides it exactly (0.5, 1 or 2 um), and a width that no leaf divides is refused. Each stage has one nfet row and one pfet row, without dummies. The nfet row hangs below a gate line and the pfet row stands upside down above it, 0.1 um higher, so that both gate straps face the line and are joined by a metal1 band. The 0.1 um gap keeps the nitride cuts around the gate contacts of the two rows apart. The straps on the rail side carry no gate, and they are tied to the rails in metal1 together with the source columns. The drains are collected on a metal2 track in each row. A metal2 line beside the stage joins the two tracks and is taken to a via on the next stage's gate band. The vss tap row runs along the bottom and the vdd n-tap row along the top of the whole chain, and the n-well covers the pfet rows and the vdd taps. Two chains whose tallest nfet and pfet fingers are alike have their rails at the same heights and abut side by side. A row of chain_2, chain_4 and chain_2 abutted passed drc in a signoff run while the tiler was written, and that row is not part of the sign-off. A chain is not tagged sensitive.
 
 Each tiler is built at three parameter sets, which are kept in primitives/. A parameter set is one call, for example:
@@ -144,7 +151,7 @@ chain::build chain_2 stages {{1 3} {4 12}}
 | mirror | ratio | 1:4 | Two-finger units of the input and the output device |
 | mirror | width, length | 2, 0.5 | W and L of one finger in um; a leaf cell of that size must exist |
 | mirror | sensitive | 0 | Tag for the tap ring check |
-| resistor_pair | resistor | 0p69 | Segment kind; only res_high_po_0p69 is drawn |
+| resistor_pair | resistor | 0p69 | Segment kind, 0p69 (res_high_po_0p69, l=5.2) or 0p35 (res_high_po_0p35, l=10.4) |
 | resistor_pair | segments | 2 | Segments of each resistor, in series |
 | resistor_pair | sensitive | 0 | Tag for the tap ring check |
 | all | kit | sky130A | The only kit the leaf cells are drawn for |
@@ -155,10 +162,15 @@ chain::build chain_2 stages {{1 3} {4 12}}
 | dnwell_ring | body | vss | Port of the isolated p-well |
 | chain | stages | {{0.5 2.5} {1.5 4.5} {6 17} {14 48}} | Wn and Wp of each stage in um, input stage first |
 | chain | sensitive | 0 | Tag for the tap ring check |
+| cap_pair | device | pfet | pfet_01v8_lvt; an nfet is refused |
+| cap_pair | fingers | 20 | Fingers of each capacitor |
+| cap_pair | width, length | 6, 2 | W and L of one finger in um; a capacitor leaf of that size must exist |
+| cap_pair | dummies | 1 | Dummy fingers at each row end |
+| cap_pair | sensitive | 1 | Tag for the tap ring check |
 
-Every tiler refuses a set whose frame would be over 40000 um2, twice the divider's area limit, so that a ring around the whole divider still fits whatever its aspect ratio. The frame is estimated from the parameters alone: the rows and tap rows of a pair, latch pair or mirror, the segments and tap rows of a resistor pair, the stages and rails of a chain, and the outer edge of a ring. A ring checks it once the inner size is known, after it has read the guarded cell and before it draws. In primitives/ and the sweep the drawn box is at most 0.4 um wider than the frame and exactly as tall (tests/params.test). The n-well of a pfet cell reaches 0.2 um past the frame at both ends, and a mirror's vss pad 0.015 um. At the bound an abab nfet pair of W 1 um and L 0.15 um holds 11762 fingers a device, a 1:N mirror of the default size 5679 output units, a resistor pair 1460 segments a side, and a p-tap ring 199 x 198.5 um inside.
+Every tiler refuses a set whose frame would be over 40000 um2, twice the divider's area limit, so that a ring around the whole divider still fits whatever its aspect ratio. The frame is estimated from the parameters alone: the rows and tap rows of a pair, latch pair or mirror, the segments and tap rows of a resistor pair, the stages and rails of a chain, and the outer edge of a ring. A ring checks it once the inner size is known, after it has read the guarded cell and before it draws. In primitives/ and the sweep the drawn box is at most 0.4 um wider than the frame and exactly as tall (tests/params.test). The n-well of a pfet cell reaches 0.2 um past the frame at both ends, and a mirror's vss pad 0.015 um. At the bound an abab nfet pair of W 1 um and L 0.15 um holds 11762 fingers a device, a 1:N mirror of the default size 5679 output units, a resistor pair 1460 segments a side, a capacitor pair 1045 fingers a side, and a p-tap ring 199 x 198.5 um inside.
 
-All ports are labelled on metal1, except the chain's in and out, which are on metal2. A ring labels the guarded cell's ports on the cell's own layers.
+All ports are labelled on metal1, except the chain's in and out and the capacitor pair's gate plates, which are on metal2. A ring labels the guarded cell's ports on the cell's own layers.
 
 | Tiler | Ports |
 |---|---|
@@ -169,12 +181,13 @@ All ports are labelled on metal1, except the chain's in and out, which are on me
 | ptap_ring | The guarded cell's ports, and vss |
 | dnwell_ring | The guarded cell's ports, body and vdd |
 | chain | in (left end), out (right end), vdd, vss |
+| cap_pair | ga and gb, the gate plates, on the metal2 bus at the top; wa and wb, the well plates, on the lower tap stripe |
 
 The three chains in primitives/ have two, three and four stages. chain_4 is the gate driver of the divider. The circuit plan gives it 0.5/2.5, 1.6/4.5, 6/17 and 14/48 um (Wn/Wp). The second nfet is drawn at 1.5 um, the nearest width made of whole fingers, and the last two stages are drawn at 8/24 and 16/64 um for the margin described under Testbenches.
 
 ## Parameter sweep
 
-sweep/sets.tcl tiles every tiler over its discrete parameters, and signoff/primitives.toml lists each set beside the primitives, so every set is judged in drc, lvs and pex on every run. It holds 147 sets.
+sweep/sets.tcl tiles every tiler over its discrete parameters, and signoff/primitives.toml lists each set beside the primitives, so every set is judged in drc, lvs and pex on every run. It holds 155 sets.
 
 | Tiler | Sets | Parameters |
 |---|---|---|
@@ -182,8 +195,9 @@ sweep/sets.tcl tiles every tiler over its discrete parameters, and signoff/primi
 | latch_pair | 36 | L 0.15 and 0.5 um, W 1 and 2 um, abab, abba and 2d, at the two smallest valid finger counts and at 16 |
 | pair, latch_pair | 6 | Each pattern of both tilers with two dummies at each row end |
 | mirror | 30 | Each device, length and width at ratios 1:1, 1:2, 2:1 and 2:2 (one of each unit order) and at 4:16 |
-| resistor_pair | 3 | 1, 2 and 16 segments of res_high_po_0p69 |
-| ptap_ring | 4 | Around the smallest nfet pair at its fitted size and 20 um wide, around the smallest pfet pair 20 um tall, and around a two-row pair of 16 fingers |
+| resistor_pair | 6 | 1, 2 and 16 segments of each segment kind |
+| cap_pair | 4 | 1, 2 and 16 fingers a side, and 2 fingers with two dummies at each row end |
+| ptap_ring | 5 | Around the smallest nfet pair at its fitted size and 20 um wide, around the smallest pfet pair 20 um tall, around a two-row pair of 16 fingers, and around a capacitor pair of 2 fingers |
 | dnwell_ring | 5 | Around the smallest nfet pair at its fitted size, around the smallest latch pair 20 um wide, around the smallest nfet mirror 20 um tall, around a latch pair of 16 fingers, and around a two-stage chain, whose pfets bring their own n-well |
 | chain | 9 | On each side, each leaf width at its two smallest finger counts and at 16 or more, and chains of one, two and six stages |
 
@@ -206,11 +220,12 @@ The testbenches in benches/ are plain ngspice decks. They instantiate the tiled 
 
 | Bench | Cells | Prints |
 |---|---|---|
-| balance.sp | Every pair, latch pair and resistor pair of primitives/, and the 32 two-row pairs and latch pairs of the sweep | c_a_ff and c_b_ff, the capacitance of each matched net to everything else, and mismatch_pct = abs(c_a - c_b) / mean x 100, once a pair |
+| balance.sp | Every pair, latch pair, resistor pair and capacitor pair of primitives/, and the 32 two-row pairs and latch pairs of the sweep | c_a_ff and c_b_ff, the capacitance of each matched net to everything else, and mismatch_pct = abs(c_a - c_b) / mean x 100, once a pair and twice a capacitor pair (gate plates and well plates) |
 | mirror.sp | Every mirror | error_1to1_pct and its likes, the output over input current against the nominal ratio at equal VDS, and ratio_error_pct, the one furthest from zero |
 | chain.sp | chain_4, twice | rise_ps and fall_ps, the 20 to 80 % rise and 80 to 20 % fall at the output into cload, and rise_wired_ps and fall_wired_ps into cload and 30 fF of output wiring |
+| cap_cv.sp | cap_pair_20, once for each step | cap_STEP_ff and finger_STEP_ff, capacitor a and one finger from -0.4 to +0.4 V across (gate plate less well plate), cap_least_ff, cap_greatest_ff, spread_pct over the sweep in percent of the 0 V value, and well_ff, the well plate's capacitance to everything but its gate plate |
 
-The balance bench measures at 10 MHz with every device in saturation. A resistor is driven at one end with its other end open, so the whole resistor counts. The mirror bench feeds each input 5 uA for each um of input width. Because the mismatch statistic takes one value a sample, ratio_error_pct is the error of the mirror furthest off in that sample, and the error of each mirror is printed beside it.
+The balance bench measures at 10 MHz with every device in saturation. A resistor is driven at one end with its other end open, so the whole resistor counts. A capacitor pair's gate plates are held at vdd - 0.34 V and its well plates at vdd - 0.30 V, the bias of the clock gates and the input common mode. The mirror bench feeds each input 5 uA for each um of input width. Because the mismatch statistic takes one value a sample, ratio_error_pct is the error of the mirror furthest off in that sample, and the error of each mirror is printed beside it.
 
 The chain bench drives both chains from one pulse at 672 MHz with 50 ps edges and runs three periods. It measures the second rising and second falling edge, counted from the start. The chain's delay moves by up to half a period over the corners, so a measurement that starts at a fixed time can begin inside an edge. The bench also writes the three waveforms to chain.data in its run folder.
 
@@ -225,17 +240,22 @@ In a run of `signoff sim signoff/primitives.toml chain` on 2026-12-20 (extracted
 
 The plan's widths, tiled and run the same way, gave a worst rise of 114.2 ps, and 125.2 ps with the wiring at ss, 85 C, 1.14 V (122.0 ps at sf, -40 C, 1.14 V). That left 5 ps too little margin, so the third stage of chain_4 is drawn at 8/24 um and the fourth at 16/64 um. The worst point moved from sf at -40 C in the circuit plan's study to ss and fs at 85 C in these runs.
 
+The C-V bench holds the well plate at vdd - 0.3 V and steps the gate plate, and reads the capacitance at 10 MHz from the current that returns through the well plate. For well_ff it drives both plates of capacitor a with the same AC, so the MOS capacitor carries none. No row of the specification judges its figures. They are printed at every corner of the sign-off and written into the report beside the tiler, tilers/cap_pair.md, which benches/cap_report.tcl generates from the extracted netlist at tt, ss and ff. To regenerate the report, run `make`, then `signoff extract signoff/primitives.toml cap_pair_20`, then `tclsh benches/cap_report.tcl 2` (the argument is the number of ngspice runs at once, each on one thread in its own folder under build/cap_cv/). The script leaves the report as it was if the netlist is missing, ngspice fails or a figure is missing or not a number.
+
+In the report's run on 2026-12-20 a finger read 28.45 fF at 0 V at tt, of which 2.46 fF is wiring between the plates in the extracted netlist. The device alone reads 25.99 fF, against 25.2 fF by hand from its 12 um2 of gate and the 2.1 fF/um2 of depletion capacitance found in the circuit plan's study, and tests/cap_cv.test holds the schematic's reading within 20 % of that estimate. Over -0.4 to +0.4 V the capacitance of one capacitor spans 31.1 % of its 0 V value at tt, 39.0 % at ss and 45.5 % at ff, and at 0 V the three corners differ by 6.7 %. The n-well reads 37.8 fF to the substrate at every corner, because the extracted netlist holds it as a fixed capacitor. In a run of `signoff sim signoff/primitives.toml cap_cv` on the same day, sf and fs spread by 44.6 % and 82.6 % over the sweep, fs rising to 994 fF at -0.4 V, where its channel inverts.
+
 You can run one bench while you design:
 
 ```
 signoff sim signoff/primitives.toml balance --corner tt
 signoff sim signoff/primitives.toml mirror --corner tt --samples 0
 signoff sim signoff/primitives.toml chain --corner tt
+signoff sim signoff/primitives.toml cap_cv --corner tt
 ```
 
 tests/chain.test runs the chain bench on a stand-in chain of two switches and resistors, whose edges are R C ln 4 by hand, with a rise just past the 150 ps limit and with rise and fall unequal in both orders. It then runs the bench on the schematic of chain_4 at tt and measures the same edges again from chain.data by linear interpolation, which must agree with the printed figures within 1 ps. A 10 to 90 % window differs by over 1 ps on the stand-in, and the rise and fall of the real chain differ by over 2 ps, so a wrong window or a swapped edge would show.
 
-tests/bench.test runs the balance and mirror decks on stand-in cells of known ideal value, and tests/extracted.test compares their readings at tt with hand values: the drain capacitance of pair_nfet_abba from its diffusion area, perimeters and overlap with the kit's junction coefficients plus the wiring that Magic extracts, and the ratio of each mirror without mismatch with its width ratio. Because the sign-off's LVS does not compare resistor bodies, the same test also extracts each resistor pair and holds the length of every segment to the schematic's l=5.2.
+tests/bench.test runs the balance and mirror decks on stand-in cells of known ideal value, and tests/extracted.test compares their readings at tt with hand values: the drain capacitance of pair_nfet_abba from its diffusion area, perimeters and overlap with the kit's junction coefficients plus the wiring that Magic extracts, and the ratio of each mirror without mismatch with its width ratio. Because the sign-off's LVS does not compare resistor bodies, the same test also extracts each resistor pair of primitives/ and the 0p35 pairs of the sweep, and holds the model and length of every segment to the schematic's (l=5.2 or l=10.4).
 
 ## Tap ring check
 
@@ -263,6 +283,18 @@ The check runs on every ring of primitives/ and of the sweep in tests/tap_ring.t
 | dnwell_ring_large | guarded (latch_pair_8) | 0.586 um | 180 | 4 on vdd and vss | 1.6 s |
 
 The supply terminals are the gates and diffusions of the dummies, which sit on the rail. The sign-off's ring_segment_deleted fault leaves out one tap of every p-tap ring and requires `make tapring` to report the gap in ptap_ring_small. The test also tiles two rings around pair_nfet_abba with a metal2 vss pin, one joined to the pin by a via stack and one without it (tests/cases/tap_ring_via.tcl). Both extract to the same netlist, and only the first passes.
+
+## Capacitor well check
+
+Magic makes each n-well one node, so no netlist shows the well's series resistance between the charge under a coupling capacitor's gates and its n-taps. The review of the revised circuit plan put it at about 2 kOhm for a well tapped at one short end only, which would pass only about 55 % of the clock at 1.6 GHz. The capacitor well check (checks/cap_well.tcl) reads a cap_pair layout and its leaf cells instead. For each capacitor's n-well it finds the point under a finger's gate that lies farthest from n-tap diffusion, to within 1 nm. The gates of dummies are left out, because they are shorted on the well plate and hold no signal charge. The check then computes the well's series resistance from 950 ohm per square. Under each finger the current flows along y, in a strip as wide as the gate length, to the nearest tap edge below and above that spans the whole gate. The charge is spread evenly over the gate, so the strip counts as Rs / L times the integral of the squared share of the current along it, and the fingers of a capacitor are in parallel. A finger with no tap on either side, and a layout that cannot be read, fail the check.
+
+You can run it on built layouts with `tclsh checks/cap_well.tcl build/mag/cap_pair_20.mag`. tests/cap_well.test runs it on the three capacitor pairs of primitives/ and holds cap_pair_20 to a hand calculation. The gaps are 0.33 um below and 0.83 um above the 6 um gate, so 53.5 % of the current flows down, one finger gives 950 / 2 x 0.781 = 371.1 ohm and twenty in parallel 18.56 ohm. The farthest point lies 3.58 um from both stripes. The test also derives leaves without their upper tap diffusion, whose one-sided fingers read 950 / 2 x (0.33 + 6 / 3) = 1106.75 ohm each, and uses them in two pairs whose capacitors differ in both orders.
+
+| Set | Fingers a capacitor | Worst distance (um) | Well resistance (ohm) |
+|---|---|---|---|
+| cap_pair_8 | 8 | 3.580 | 46.39 |
+| cap_pair_20 | 20 | 3.580 | 18.56 |
+| cap_pair_32 | 32 | 3.580 | 11.60 |
 
 ## Specification and sign-off
 
