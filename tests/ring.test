@@ -91,7 +91,7 @@ lassign [run_magic checks/ring_net.tcl ARUTILE_OUT=$out "ARUTILE_CELLS=$guarded"
 
 test ring-0 {the bare rings were tiled and every ring extracted} -body {
     list $tiled $bare_status $status [llength $guarded]
-} -result {0 0 0 15}
+} -result {0 0 0 16}
 
 foreach {name ports} {
     bare_ptap_min vss bare_ptap_5x2 vss
