@@ -8,7 +8,7 @@ LAYOUTS := $(PRIMITIVES:%=build/mag/%.mag)
 
 .PHONY: all cells test unit tapring signoff clean
 
-all: $(LAYOUTS) build/sweep.done
+all: $(LAYOUTS) build/sweep.done build/access.done
 
 # Tile one primitive; its netlist is written beside the layout
 build/mag/%.mag: primitives/%.tcl $(TILERS) $(LEAVES)
@@ -23,6 +23,11 @@ GUARDED := $(strip $(foreach primitive,$(PRIMITIVES),$(if $(call guarded,$(primi
 
 # Tile the fixed parameter sweep of every tiler, beside the primitives
 build/sweep.done: sweep/sets.tcl $(TILERS) $(LEAVES)
+	$(MAGIC_RUN) $<
+	touch $@
+
+# Tile the access cell of every primitive
+build/access.done: access/cells.tcl $(LAYOUTS) $(TILERS)
 	$(MAGIC_RUN) $<
 	touch $@
 

@@ -457,7 +457,7 @@ proc leaf::draw_all {folder} {
     lappend names {*}[vias]
     foreach name $names {
         load $name
-        grid::finish $name $folder
+        grid::finish $name $folder 0
     }
     return $names
 }

@@ -67,7 +67,6 @@ proc cap_pair::extent {fingers width length dummies} {
 
 proc cap_pair::build {name args} {
     variable margin
-    variable bus
     set params [check $name $args]
     dict with params {}
     set pitch [grid::finger_pitch $length]
@@ -118,14 +117,21 @@ proc cap_pair::build {name args} {
     grid::paint metal2 $first $height $last $frame_height
     grid::paint metal2 [expr {$total - $last}] $height [expr {$total - $first}] $frame_height
 
-    # ports: gate plates on the bus, well plates on the lower stripe
-    set middle [expr {($first + $last) / 2.0}]
-    set bus_y [expr {$height + $bus / 2.0}]
-    set stripe_y [expr {[grid::frame tap_height] / 2.0}]
-    grid::port ga 1 $middle $bus_y metal2
-    grid::port gb 2 [expr {$total - $middle}] $bus_y metal2
-    grid::port wa 3 $middle $stripe_y
-    grid::port wb 4 [expr {$total - $middle}] $stripe_y
+    # ports on the metal2 of the middle finger: the gate plate on its exit,
+    # leaving by the top, and the well plate on its well link, leaving by the bottom
+    # The gate pad hangs below the bus, as the via2's metal3 is taller than the
+    # bus and must stay inside the frame. The well pad stands clear of the
+    # link's via1, so that no via stack covers a tap contact, which the supply
+    # check could not label.
+    set left [expr {$first + ($fingers / 2) * $pitch}]
+    set gate_x [expr {$left + [grid::finger_gate $length]}]
+    set well_x [expr {$left + [grid::rule via1] / 2.0 + [grid::rule via1_end]}]
+    set gate_y [expr {$frame_height - [pair::rail_y]}]
+    set well_y [grid::up [expr {([grid::frame tap_height] + [grid::rule via1] + [grid::rule via2_m2_y]) / 2.0}]]
+    grid::access_port ga 1 metal2 $gate_x $gate_y top
+    grid::access_port gb 2 metal2 [expr {$total - $gate_x}] $gate_y top
+    grid::access_port wa 3 metal2 $well_x $well_y bottom
+    grid::access_port wb 4 metal2 [expr {$total - $well_x}] $well_y bottom
 
     property generator tilers/cap_pair.tcl
     property device $device

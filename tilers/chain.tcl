@@ -251,7 +251,7 @@ proc chain::build {name args} {
         # input: a via on the gate band, joined to the last output line
         grid::place_origin via_m1_m2 input_$number [expr {$x + $input_x}] $line
         if {$number == 1} {
-            grid::port in 1 [expr {$x + $input_x}] $line metal2
+            grid::access_port in 1 metal2 [expr {$x + $input_x}] $line top
         } else {
             grid::paint metal2 [expr {$previous_out - $half_line}] [expr {$line - $pad_y}] [expr {$x + $input_x + $pad_x}] [expr {$line + $pad_y}]
         }
@@ -270,14 +270,19 @@ proc chain::build {name args} {
         set input $output
         set x [expr {$right + $stage_gap}]
     }
-    grid::port out 2 $previous_out $line metal2
+    grid::access_port out 2 metal2 $previous_out $line bottom
 
     # tap rows and the n-well
     set span [pair::taps nfet 0 0 $x]
     pair::taps pfet 1 $vdd_row $x
     grid::paint nwell -0.2 [dict get $lines pfet] [expr {$span + 0.2}] $total_height
-    grid::port vdd 3 0.25 [expr {$vdd_row + $tap_height / 2.0}]
-    grid::port vss 4 0.25 [expr {$tap_height / 2.0}]
+
+    # rails at the left end, each between two taps and vdd clear of the input's route
+    # The pads stay off the tap contacts, as the supply check cannot label a
+    # contact under a via stack.
+    set step [grid::frame tap_length]
+    grid::access_port vdd 3 metal1 [expr {2 * $step}] [expr {$total_height - [pair::rail_y]}] top
+    grid::access_port vss 4 metal1 $step [pair::rail_y] bottom
 
     property generator tilers/chain.tcl
     property stages $stages

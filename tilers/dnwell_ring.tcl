@@ -77,7 +77,6 @@ proc dnwell_ring::well_ring {outer_width outer_height} {
         grid::place nwell_tap ntap_left_$index $near $y 90 $tap
         grid::place nwell_tap ntap_right_$index $far_x $y 90 $tap
     }
-    return [list [expr {$start + $step / 2.0}] [expr {$near + $side / 2.0}]]
 }
 
 # Join each metal1 vdd port of the guarded cell to the nearer n-tap row
@@ -93,7 +92,7 @@ proc dnwell_ring::join_vdd {contents inner outer_height} {
     set index 0
     foreach port [dict get $contents ports] {
         lassign $port net x y layer
-        if {$net ne "vdd" || $layer ne "metal1"} {
+        if {$net ne "vdd" || $layer ni {metal1 metal3}} {
             continue
         }
         set x [expr {$x + $dx}]
@@ -102,7 +101,11 @@ proc dnwell_ring::join_vdd {contents inner outer_height} {
         if {$y > ($bottom + $upper) / 2.0} {
             set row [expr {$outer_height - $row}]
         }
-        grid::place_origin via_m1_m2 vdd_port_$index $x $y
+
+        # an access pad already holds the via to metal2
+        if {$layer eq "metal1"} {
+            grid::place_origin via_m1_m2 vdd_port_$index $x $y
+        }
         grid::place_origin via_m1_m2 vdd_row_$index $x $row
         grid::paint metal2 [expr {$x - $half}] [expr {min($y, $row) - $half}] [expr {$x + $half}] [expr {max($y, $row) + $half}]
         incr index
@@ -112,6 +115,7 @@ proc dnwell_ring::join_vdd {contents inner outer_height} {
 proc dnwell_ring::build {name args} {
     variable band
     variable dnwell_inset
+    variable tap_inset
     set params [check $name $args]
     dict with params {}
     set contents [ptap_ring::contents dnwell_ring $around $folder]
@@ -135,7 +139,7 @@ proc dnwell_ring::build {name args} {
 
     # deep n-well under the whole ring, its edge under the n-well band
     grid::paint dnwell $dnwell_inset $dnwell_inset [expr {$outer_width - $dnwell_inset}] [expr {$outer_height - $dnwell_inset}]
-    set vdd_label [well_ring $outer_width $outer_height]
+    well_ring $outer_width $outer_height
 
     # p-tap ring on the isolated p-well, just inside the band
     set inner [ptap_ring::draw ptap_ $band $band $columns $rows]
@@ -147,13 +151,17 @@ proc dnwell_ring::build {name args} {
         join_vdd $contents $inner $outer_height
     }
     set ports $nets
+    # the ring's own ports on the lower side: the p-well on the p-tap ring, vdd
+    # on the n-tap corner further out, both leaving by the bottom
+    set middle [expr {$side / 2.0}]
     if {$body ni $nets} {
-        set corner [expr {$band + $side / 2.0}]
-        grid::port $body [expr {[llength $ports] + 1}] $corner $corner
+        set corner [expr {$band + $middle}]
+        grid::access_port $body [expr {[llength $ports] + 1}] metal1 $corner $corner bottom
         lappend ports $body
     }
     if {"vdd" ni $nets} {
-        grid::port vdd [expr {[llength $ports] + 1}] {*}$vdd_label
+        set corner [expr {$tap_inset + $middle}]
+        grid::access_port vdd [expr {[llength $ports] + 1}] metal1 $corner $corner bottom
         lappend ports vdd
     }
 

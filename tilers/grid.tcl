@@ -40,6 +40,9 @@ namespace eval grid {
     # the only kit these cells are drawn for
     variable kit sky130A
 
+    # access points of the cell being drawn: port, x, y and the edge its metal3 leaves by
+    variable access {}
+
     # largest frame of a tiled cell, um2: twice the divider's area limit, so
     # that a ring around the whole divider fits whatever its aspect ratio
     variable bound 40000
@@ -273,17 +276,97 @@ proc grid::parameters {tiler name defaults options} {
     return $params
 }
 
+# Label a port on a metal3 access pad, stacking vias from the layer below, and
+# record the frame edge, top or bottom, that its metal3 route leaves by
+proc grid::access_port {name index layer x y side {orient N}} {
+    variable access
+    if {$side ni {top bottom}} {
+        error "access point of $name: unknown side '$side'"
+    }
+    switch -- $layer {
+        metal1 {
+            place_origin via_m1_m2 access_${name}_1 $x $y $orient
+            place_origin via_m2_m3 access_${name}_2 $x $y
+        }
+        metal2 {
+            place_origin via_m2_m3 access_${name}_2 $x $y
+        }
+        metal3 {}
+        default {
+            error "access point of $name: no via stack from '$layer'"
+        }
+    }
+    port $name $index $x $y metal3
+    lappend access [list $name [snap $x] [snap $y] $side]
+}
+
+# Take over the access points of a placed cell, moved by its offset
+proc grid::inherit {points dx dy} {
+    variable access
+    foreach point $points {
+        lassign $point name x y side
+        lappend access [list $name [snap [expr {$x + $dx}]] [snap [expr {$y + $dy}]] $side]
+    }
+}
+
+# Access points recorded in a .mag file, as port, x, y and side
+proc grid::access_points {path} {
+    if {![regexp {(?n)^string access (.*)$} [read_file $path] -> points]} {
+        return {}
+    }
+    if {![string is list $points] || [lsearch -not -regexp $points {^\S+ -?[0-9.]+ -?[0-9.]+ (top|bottom)$}] >= 0} {
+        error "garbled access points in $path: $points"
+    }
+    return $points
+}
+
 # Start an empty cell, refusing to reuse a name already loaded
 proc grid::start {name} {
+    variable access
     if {[lsearch -exact [cellname list allcells] $name] >= 0} {
         error "cell '$name' is already loaded"
     }
     cellname create $name
     load $name -silent
     box values 0 0 0 0
+    set access {}
 }
 
-proc grid::finish {name folder} {
+# Move everything drawn up and right so that no shape lies below or left of
+# the origin, as the n-well of a pfet row does, and keep the access points with it
+proc grid::settle {} {
+    variable access
+    select top cell
+    lassign [box values] x1 y1
+    set dx [expr {$x1 < 0 ? -$x1 : 0}]
+    set dy [expr {$y1 < 0 ? -$y1 : 0}]
+    if {$dx == 0 && $dy == 0} {
+        select clear
+        return
+    }
+    if {![on_grid $dx] || ![on_grid $dy]} {
+        error "the cell reaches [snap $x1], [snap $y1] um, off the placement grid"
+    }
+    box values -100000um -100000um 100000um 100000um
+    select area
+    move e [snap $dx]um
+    move n [snap $dy]um
+    select clear
+    set access [lmap point $access {
+        lassign $point name x y side
+        list $name [snap [expr {$x + $dx}]] [snap [expr {$y + $dy}]] $side
+    }]
+}
+
+# Save the cell; leaf cells keep their origin, as the via stacks are centred on it
+proc grid::finish {name folder {settle 1}} {
+    variable access
+    if {$settle} {
+        settle
+    }
+    if {[llength $access]} {
+        property access $access
+    }
     file mkdir $folder
     save [file join $folder $name]
     puts "arutile: wrote [file join $folder $name].mag"

@@ -27,12 +27,10 @@ proc latch_pair::check {name options} {
 proc latch_pair::build {name args} {
     set params [check $name $args]
     dict with params {}
-    set tap_height [grid::frame tap_height]
     puts "arutile: latch_pair $name: nfet W $width L $length, $pattern, $fingers fingers a side"
 
     grid::start $name
     set drawn [pair::layout $params [pair::rows $pattern $fingers]]
-    set row [lindex [dict get $drawn rows] 0]
 
     # cross the drains to the opposite gates at the same x, top and bottom, in every row
     foreach each [dict get $drawn rows] {
@@ -41,12 +39,8 @@ proc latch_pair::build {name args} {
         pair::link $each bottom $x
     }
 
-    # ports on metal1 of the row
-    set middle [pair::label_y $row]
-    grid::port q 1 [lindex [dict get $row columns da] 0] $middle
-    grid::port qb 2 [lindex [dict get $row columns db] 0] $middle
-    grid::port s 3 [pair::source_x $row] $middle
-    grid::port vss 4 0.25 [expr {$tap_height / 2.0}]
+    # ports on their access pads: q on the da track, qb on the db track
+    pair::access $drawn {da q db qb s s rail vss}
 
     property generator tilers/latch_pair.tcl
     property device nfet

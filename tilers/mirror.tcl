@@ -71,7 +71,7 @@ proc mirror::units {input output} {
 proc mirror::source_tie {row total_width} {
     set y [dict get $row tracks s]
     set half [expr {[grid::frame track_line] / 2.0}]
-    set column [expr {[grid::frame dummy_rail_x] + [grid::rule licon] / 2.0}]
+    set column [expr {[grid::rule via1] / 2.0 + [grid::rule via1_end]}]
     set right [expr {$total_width - $column}]
     grid::paint metal2 $column [expr {$y - $half}] [dict get $row first] [expr {$y + $half}]
     grid::paint metal2 [dict get $row last] [expr {$y - $half}] $right [expr {$y + $half}]
@@ -82,7 +82,6 @@ proc mirror::source_tie {row total_width} {
 proc mirror::build {name args} {
     set params [check $name $args]
     dict with params {}
-    set tap_height [grid::frame tap_height]
     set rail [grid::device $device rail]
     lassign [units $input $output] unit_order centred
     set order {}
@@ -106,11 +105,14 @@ proc mirror::build {name args} {
     # sources on the rail
     source_tie $row [dict get $row width]
 
-    # ports on metal1 of the row
-    set middle [pair::label_y $row]
-    grid::port in 1 [lindex [dict get $row columns da] 0] $middle
-    grid::port out 2 [lindex [dict get $row columns db] 0] $middle
-    grid::port $rail 3 0.25 [expr {$tap_height / 2.0}]
+    # ports on their access pads: in at the top of the gate riser, out on the
+    # db track right of the middle, the rail beyond the right end
+    grid::access_port in 1 metal3 $left [dict get $row top_strap] top
+    set boxes [pair::obstacles [list $row]]
+    set x [pair::free_spot $boxes $row db [expr {[pair::middle $row] + [pair::riser_pitch]}] 1]
+    grid::access_port out 2 metal2 {*}$x top
+    lassign [pair::stub_x $row right] in_right right
+    grid::access_port $rail 3 metal1 [pair::rail_x $right [dict get $drawn span] {}] [pair::rail_y] bottom
 
     property generator tilers/mirror.tcl
     property device $device

@@ -245,15 +245,16 @@ proc pair::layout {params orders} {
     set total [expr {$y + $tap_height}]
 
     # join the rows of a two-row centroid in metal3
+    set spots {}
     if {[llength $rows] == 2} {
-        join_rows {*}$rows
+        set spots [join_rows {*}$rows]
     }
 
     # n-well over the whole pfet pair
     if {[grid::device $device well] ne ""} {
         grid::paint nwell -0.2 0 [expr {max($span, $tap_span) + 0.2}] $total
     }
-    return [dict create rows $rows span [expr {max($span, $tap_span)}] height $total]
+    return [dict create rows $rows span [expr {max($span, $tap_span)}] height $total spots $spots]
 }
 
 # Collect the metal2 a riser pad must clear
@@ -348,28 +349,136 @@ proc pair::track_risers {lower upper} {
     error "pair: no mirrored place inside the row for the drain risers that keeps the metal2 spacing"
 }
 
-# Join two rows with metal3 risers
+# Where the gate risers or stubs end, beyond the row ends and clear of the track risers
+proc pair::gate_spots {row placed} {
+    set xs [lmap {net spot} $placed { lindex $spot 0 }]
+    set pitch [riser_pitch]
+    lassign [stub_x $row left] in_left left
+    lassign [stub_x $row right] in_right right
+    set left [grid::snap [expr {min($left, [tcl::mathfunc::min {*}$xs] - $pitch)}]]
+    set right [grid::snap [expr {max($right, [tcl::mathfunc::max {*}$xs] + $pitch)}]]
+    return [list $in_left $left $in_right $right]
+}
+
+# First place on a track from x onward, in the direction given, where a via2
+# pad fits, moved up to 0.1 um off the track away from the source track;
+# returns the pad's x and y
+proc pair::free_spot {boxes row net x direction} {
+    set away [expr {$net eq "da" ? -1 : 1}]
+    set track [dict get $row tracks $net]
+    set reach [expr {[dict get $row last] + [grid::rule via1] / 2.0}]
+    set start [dict get $row first]
+    for {set step 0} {1} {incr step} {
+        set spot [grid::snap [expr {$x + $direction * $step * 0.05}]]
+        if {$spot > $reach || $spot < $start} {
+            break
+        }
+        foreach shift {0 0.05 0.1} {
+            set y [grid::snap [expr {$track + $away * $shift}]]
+            if {[pad_fits $boxes [list $row] $net $spot [expr {$away * $shift}]]} {
+                return [list $spot $y]
+            }
+        }
+    }
+    error "pair: no place on the $net track for an access pad"
+}
+
+# Join two rows with metal3 risers; returns where each riser stands
 proc pair::join_rows {lower upper} {
     set placed [track_risers $lower $upper]
-    set xs {}
     dict for {net spot} $placed {
         lassign $spot x shift
-        lappend xs $x
         riser $net $x [expr {[dict get $lower tracks $net] + $shift}] [expr {[dict get $upper tracks $net] + $shift}]
     }
 
     # place the gate risers outside
-    set pitch [riser_pitch]
-    lassign [stub_x $lower left] in_left left
-    lassign [stub_x $lower right] in_right right
-    set left [grid::snap [expr {min($left, [tcl::mathfunc::min {*}$xs] - $pitch)}]]
-    set right [grid::snap [expr {max($right, [tcl::mathfunc::max {*}$xs] + $pitch)}]]
+    lassign [gate_spots $lower $placed] in_left left in_right right
     foreach row [list $lower $upper] number {0 1} {
         gate_stub ga $number [dict get $row top_strap] $in_left $left
         gate_stub gb $number [dict get $row bottom_strap] $in_right $right
     }
     riser ga $left [dict get $lower top_strap] [dict get $upper top_strap]
     riser gb $right [dict get $lower bottom_strap] [dict get $upper bottom_strap]
+    return [dict merge $placed [dict create ga [list $left 0] gb [list $right 0]]]
+}
+
+# Height of a rail's access pad on the lowest tap row, with the via2's metal3 inside the frame
+proc pair::rail_y {} {
+    return [grid::up [expr {[grid::rule via2_m3] / 2.0 + 0.21}]]
+}
+
+# Place for a rail's access pad on the lowest tap row: on a joint between two
+# tap cells, clear of the routes that leave by the bottom, nearest x
+# A via stack over a tap contact hides the contact's label from the supply
+# path check, which then reads the tap as on no pin, so the pad stands where
+# no contact is.
+proc pair::rail_x {x span routes} {
+    set step [grid::frame tap_length]
+    set least [grid::up [expr {[grid::rule via2_m2_x] / 2.0}]]
+    set best {}
+    for {set joint $step} {$joint <= $span - $least + 1e-6} {set joint [expr {$joint + $step}]} {
+        set clear 1
+        foreach route $routes {
+            if {abs($joint - $route) < [riser_pitch] - 1e-6} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear && ($best eq "" || abs($joint - $x) < abs($best - $x))} {
+            set best $joint
+        }
+    }
+    if {$best eq ""} {
+        error "pair: no joint of the lowest tap row clear of the other routes for the rail's access pad"
+    }
+    return [grid::snap $best]
+}
+
+# Access pads of a row cell's ports, given as role and name in port order
+# Drains leave by the bottom (da) and top (db), the source and the gate on the
+# top strap by the top, the gate on the bottom strap and the rail by the
+# bottom. A two-row cell's risers are its pads, from the row they end in. A
+# one-row cell gets pads on its tracks where a two-row cell has its risers,
+# mirrored about the middle, and stubs from its gate straps to beyond the
+# row ends.
+proc pair::access {drawn ports} {
+    set rows [dict get $drawn rows]
+    set lower [lindex $rows 0]
+    set upper [lindex $rows end]
+    set spots [dict get $drawn spots]
+    set layer metal3
+    if {[llength $rows] == 1} {
+        set layer metal2
+        set spots [track_risers $lower $lower]
+        lassign [gate_spots $lower $spots] in_left left in_right right
+        dict set spots ga [list $left 0]
+        dict set spots gb [list $right 0]
+    }
+    set index 1
+    foreach {role name} $ports {
+        switch -- $role {
+            da { set y [dict get $lower tracks da]; set row $lower; set side bottom }
+            db { set y [dict get $upper tracks db]; set row $upper; set side top }
+            s { set y [dict get $upper tracks s]; set row $upper; set side top }
+            ga { set y [dict get $upper top_strap]; set row $upper; set side top }
+            gb { set y [dict get $lower bottom_strap]; set row $lower; set side bottom }
+            rail {
+                set routes [lmap role {da gb} { lindex [dict get $spots $role] 0 }]
+                set x [rail_x [lindex [dict get $spots ga] 0] [dict get $drawn span] $routes]
+                grid::access_port $name $index metal1 $x [rail_y] bottom
+                incr index
+                continue
+            }
+            default { error "pair: unknown port role '$role'" }
+        }
+        lassign [dict get $spots $role] x shift
+        if {$layer eq "metal2" && $role in {ga gb}} {
+            set from [expr {$role eq "ga" ? $in_left : $in_right}]
+            gate_stub $role access $y $from $x
+        }
+        grid::access_port $name $index $layer $x [expr {$y + $shift}] $side
+        incr index
+    }
 }
 
 # Join a gate strap to the drain track beside it: the top strap to db, the bottom strap to da
@@ -451,7 +560,6 @@ proc pair::build {name args} {
     set params [check $name $args]
     dict with params {}
     set orders [rows $pattern $fingers]
-    set tap_height [grid::frame tap_height]
     set rail [grid::device $device rail]
     puts "arutile: pair $name: $device W $width L $length, $pattern, $fingers fingers a device"
 
@@ -459,22 +567,8 @@ proc pair::build {name args} {
     set drawn [layout $params $orders]
     set rows [dict get $drawn rows]
 
-    # ports on metal1 of the lowest row
-    set row [lindex $rows 0]
-    set middle [label_y $row]
-    set index 1
-    foreach net {da db} {
-        grid::port $net $index [lindex [dict get $row columns $net] 0] $middle
-        incr index
-    }
-    set strap_x [expr {[dict get $row strap_left] + 0.1}]
-    grid::port ga $index $strap_x [dict get $row top_strap]
-    incr index
-    grid::port gb $index $strap_x [dict get $row bottom_strap]
-    incr index
-    grid::port s $index [source_x $row] $middle
-    incr index
-    grid::port $rail $index 0.25 [expr {$tap_height / 2.0}]
+    # ports on their access pads
+    access $drawn [list da da db db ga ga gb gb s s rail $rail]
 
     # tags for checks and later tilers
     property generator tilers/pair.tcl

@@ -111,7 +111,7 @@ proc ptap_ring::contents {tiler around folder} {
         error "$tiler: the guarded cell $around has no port"
     }
     set netlist [spice::subcircuit [file join $folder spice $around.spice] $around]
-    return [dict create name $around box $box ports $ports netlist $netlist]
+    return [dict create name $around box $box ports $ports netlist $netlist access [grid::access_points $path]]
 }
 
 # Clearance from a guarded cell's box to the ring, since its rails reach its box
@@ -195,6 +195,7 @@ proc ptap_ring::guard {contents inner ring_net} {
     lassign [dict get $contents box] x1 y1 x2 y2
     lassign [offset $contents $inner] dx dy
     grid::place_origin [dict get $contents name] guarded $dx $dy
+    grid::inherit [dict get $contents access] $dx $dy
 
     set nets {}
     set index 0
@@ -207,7 +208,7 @@ proc ptap_ring::guard {contents inner ring_net} {
             grid::port $net [incr index] $x $y $layer
             lappend nets $net
         }
-        if {$net eq $ring_net && $layer eq "metal1" && $y - ($y1 + $dy) < $tap_height} {
+        if {$net eq $ring_net && $layer in {metal1 metal3} && $y - ($y1 + $dy) < $tap_height} {
             set half [expr {[grid::frame tap_length] / 2.0 - 0.05}]
             grid::paint metal1 [expr {$x - $half}] [expr {$bottom - 0.1}] [expr {$x + $half}] $y
         }
@@ -247,7 +248,7 @@ proc ptap_ring::build {name args} {
     }
     set ports $nets
     if {"vss" ni $nets} {
-        grid::port vss [expr {[llength $nets] + 1}] [expr {$side / 2.0}] [expr {$side / 2.0}]
+        grid::access_port vss [expr {[llength $nets] + 1}] metal1 [expr {$side / 2.0}] [pair::rail_y] bottom
         lappend ports vss
     }
 

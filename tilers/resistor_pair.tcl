@@ -53,26 +53,17 @@ proc resistor_pair::both_cell {centre cell instance x y} {
     grid::place_origin $cell ${instance}_b [expr {2 * $cx - $x}] [expr {2 * $cy - $y}]
 }
 
-# Link two segments of the first resistor at one end: metal2 near the body at
-# the top, metal3 further out at the bottom, so the images never cross
+# Link two segments of the first resistor at one end in metal2: near the body
+# at the top and further out at the bottom, so that the image's links, far out
+# at the top and near at the bottom, run beside them and never cross
 proc resistor_pair::link {centre index x1 x2 top bottom} {
     variable near
     variable far
-    set half_m2 [expr {[grid::rule via1] / 2.0}]
-    set half_m3 [expr {[grid::rule m3_width] / 2.0}]
-    if {$index % 2 == 0} {
-        set y [expr {$top + $near}]
-        both_cell $centre via_m1_m2 link_${index}_0 $x1 $y
-        both_cell $centre via_m1_m2 link_${index}_1 $x2 $y
-        both $centre metal2 $x1 [expr {$y - $half_m2}] $x2 [expr {$y + $half_m2}]
-    } else {
-        set y [expr {$bottom - $far}]
-        foreach x [list $x1 $x2] end {0 1} {
-            both_cell $centre via_m1_m2 link_${index}_${end}_m1 $x $y
-            both_cell $centre via_m2_m3 link_${index}_${end}_m2 $x $y
-        }
-        both $centre metal3 $x1 [expr {$y - $half_m3}] $x2 [expr {$y + $half_m3}]
-    }
+    set half [expr {[grid::rule via1] / 2.0}]
+    set y [expr {$index % 2 == 0 ? $top + $near : $bottom - $far}]
+    both_cell $centre via_m1_m2 link_${index}_0 $x1 $y
+    both_cell $centre via_m1_m2 link_${index}_1 $x2 $y
+    both $centre metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
 proc resistor_pair::build {name args} {
@@ -134,18 +125,21 @@ proc resistor_pair::build {name args} {
         link $centre $index $x1 $x2 $top_head $bottom_head
     }
 
-    # ports on the pads at both ends of each resistor
+    # ports on via stacks over the end pads, each leaving by the nearer edge,
+    # and vss between the first two taps of the lower row, clear of the tap
+    # contacts that the supply check labels
     set x_first [expr {1.5 * $pitch}]
     set x_last [expr {(2 * $segments - 0.5) * $pitch}]
     set y_low [expr {$bottom + $head / 2.0}]
     set y_high [expr {$top - $head / 2.0}]
+    lassign [expr {$segments % 2 ? {top bottom} : {bottom top}}] end_side image_side
     set y_end [expr {$segments % 2 ? $y_high : $y_low}]
     lassign $centre cx cy
-    grid::port a1 1 $x_first $y_low
-    grid::port a2 2 $x_last $y_end
-    grid::port b1 3 [expr {2 * $cx - $x_first}] [expr {2 * $cy - $y_low}]
-    grid::port b2 4 [expr {2 * $cx - $x_last}] [expr {2 * $cy - $y_end}]
-    grid::port vss 5 [expr {$tap_left + 0.25}] [expr {$tap_height / 2.0}]
+    grid::access_port a1 1 metal1 $x_first $y_low bottom
+    grid::access_port a2 2 metal1 $x_last $y_end $end_side
+    grid::access_port b1 3 metal1 [expr {2 * $cx - $x_first}] [expr {2 * $cy - $y_low}] top
+    grid::access_port b2 4 metal1 [expr {2 * $cx - $x_last}] [expr {2 * $cy - $y_end}] $image_side
+    grid::access_port vss 5 metal1 [expr {$tap_left + $step}] [pair::rail_y] bottom
 
     property generator tilers/resistor_pair.tcl
     property resistor $resistor

@@ -5,7 +5,7 @@ snap internal
 drc off
 addpath cells
 
-foreach library {grid spice pair latch_pair mirror resistor_pair ptap_ring dnwell_ring chain cap_pair} {
+foreach library {grid spice pair latch_pair mirror resistor_pair ptap_ring dnwell_ring chain cap_pair access} {
     source [file join tilers $library.tcl]
 }
 

@@ -1,0 +1,9 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< metal1 >>
+rect 0 0 1000 1000
+<< properties >>
+string access {a one 1.000 top}
+<< end >>

@@ -47,6 +47,7 @@ A test case that fails and is kept as a known weakness is listed in tests/misses
 | tilers/ | Tiler procedures, one file per primitive kind, with the shared grid, geometry and netlist helpers |
 | primitives/ | The three parameter sets of each tiler |
 | sweep/ | The fixed parameter sweep of every tiler |
+| access/ | The access cell of every primitive |
 | checks/ | Layout checks written for the project |
 | tests/ | Tests, with cases/ for inputs written here, fixtures/ for files taken from elsewhere, faults/ for planted bugs, and the misses list |
 | benches/ | ngspice testbenches |
@@ -100,7 +101,7 @@ A unit is two fingers that share a drain, so every row starts and ends on the co
 
 The two rows of a 2d pair are joined by five metal3 risers, one for each drain track, the source track and the two gate straps. The source riser stands in the middle of the row. The drains of the two rows are mirror images of each other about that middle, so the drain risers are placed at mirrored x, starting a quarter of the row out, and moved outward until each via2 pad keeps 0.14 um of metal2 spacing from the via1 pads, tracks and gate stubs of other nets in both rows and 0.65 um of centre spacing from the source riser. At the 0.5 um finger pitch of an L 0.15 um nfet of W 1 um, no x near the middle of a 4-finger row clears the via1 pads on the source track. There both drain pads are shifted 0.05 um off their tracks, away from the source track. The gate risers are placed outside the track risers.
 
-Every row has a dummy finger at both ends, with its gate, outer side and body on the rail, or more than one where `dummies` asks for them. The s port is labelled on the source column nearest the middle of the lowest row, so that a tail joined at the pin reaches both halves of the row alike. Tap rows lie above and below every row of fingers, substrate taps on vss for an nfet pair and n-well taps on vdd for a pfet pair. A pair is tagged sensitive through the parameter `sensitive`, which is on by default because pairs serve as clock and converter input pairs.
+Every row has a dummy finger at both ends, with its gate, outer side and body on the rail, or more than one where `dummies` asks for them. The s port's access pad stands on the middle source column of the row, or on the middle riser of a two-row pair, so that a tail joined at the pin reaches both halves of the row alike. Tap rows lie above and below every row of fingers, substrate taps on vss for an nfet pair and n-well taps on vdd for a pfet pair. A pair is tagged sensitive through the parameter `sensitive`, which is on by default because pairs serve as clock and converter input pairs.
 
 The `latch_pair` tiler draws the cross-coupled nfet pair of a CML latch on the rows of the pair tiler, in the abab, abba or 2d pattern. Each drain track is joined to the gate strap on its own side, q at the bottom to the gates of B and qb at the top to the gates of A, by one via at the same x in the middle of every row. Both outputs therefore carry the same crossing. The two rows of a 2d latch pair are joined by the risers of the two-row pair. A latch pair is tagged sensitive by default.
 
@@ -112,7 +113,7 @@ The centroid check (checks/centroid.tcl, run on every pair, latch pair and mirro
 
 The `mirror` tiler draws a ratioed mirror from two-finger units on the same rows. The ratio is given in units, input first, and the units are placed as a palindrome wherever the counts allow one, so that the centroids coincide (B B A B B for 1:4, B A B A B for 2:3). When both counts are odd no palindrome exists, and the units are interleaved with one unit of offset. Both gate straps are joined through metal3 at the left end, the input drain is tied to the gate, and the sources are tied to the rail at both dummies. A mirror is not tagged sensitive, because it carries a bias.
 
-The `resistor_pair` tiler draws two matched resistors of series segments, interleaved A B A B with a dummy segment at each end on vss. The second resistor is drawn as the image of the first turned by 180 degrees about the cell centre. The links of the first resistor run in metal2 at the top and in metal3 at the bottom, so their images run in metal3 at the top and metal2 at the bottom, and no link crosses another on the same layer. Both resistors thus see the same wiring. Tap rows above and below, centred on the segments, tie the substrate to vss, and a metal1 strap at each end of the cell joins the two tap rows, so that the top row does not reach vss only through the substrate. A resistor pair is not tagged sensitive.
+The `resistor_pair` tiler draws two matched resistors of series segments, interleaved A B A B with a dummy segment at each end on vss. The second resistor is drawn as the image of the first turned by 180 degrees about the cell centre. The links of the first resistor run in metal2, close to the bodies at the top and further out at the bottom, so their images run further out at the top and close at the bottom, and no link crosses another. Both resistors thus see the same wiring. Tap rows above and below, centred on the segments, tie the substrate to vss, and a metal1 strap at each end of the cell joins the two tap rows, so that the top row does not reach vss only through the substrate. A resistor pair is not tagged sensitive.
 
 With an even segment count both pins of a resistor sit in bottom contact heads. Magic's rc extraction adds 21.76 ohm at a bottom head against 1.54 ohm at a top one, so a layout review read resistor_pair_2 as 0.67 % mismatched under rc extraction, although its geometry is symmetric. The one-segment load of the divider's circuit plan reads alike on both sides.
 
@@ -168,9 +169,9 @@ chain::build chain_2 stages {{1 3} {4 12}}
 | cap_pair | dummies | 1 | Dummy fingers at each row end |
 | cap_pair | sensitive | 1 | Tag for the tap ring check |
 
-Every tiler refuses a set whose frame would be over 40000 um2, twice the divider's area limit, so that a ring around the whole divider still fits whatever its aspect ratio. The frame is estimated from the parameters alone: the rows and tap rows of a pair, latch pair or mirror, the segments and tap rows of a resistor pair, the stages and rails of a chain, and the outer edge of a ring. A ring checks it once the inner size is known, after it has read the guarded cell and before it draws. In primitives/ and the sweep the drawn box is at most 0.4 um wider than the frame and exactly as tall (tests/params.test). The n-well of a pfet cell reaches 0.2 um past the frame at both ends, and a mirror's vss pad 0.015 um. At the bound an abab nfet pair of W 1 um and L 0.15 um holds 11762 fingers a device, a 1:N mirror of the default size 5679 output units, a resistor pair 1460 segments a side, a capacitor pair 1045 fingers a side, and a p-tap ring 199 x 198.5 um inside.
+Every tiler refuses a set whose frame would be over 40000 um2, twice the divider's area limit, so that a ring around the whole divider still fits whatever its aspect ratio. The frame is estimated from the parameters alone: the rows and tap rows of a pair, latch pair or mirror, the segments and tap rows of a resistor pair, the stages and rails of a chain, and the outer edge of a ring. A ring checks it once the inner size is known, after it has read the guarded cell and before it draws. In primitives/ and the sweep the drawn box is at most 0.4 um wider than this estimate and exactly as tall (tests/params.test), the 0.4 um being the n-well that a pfet cell draws 0.2 um beyond its rows at both ends. Every shape lies inside the drawn box, and the box's lower left corner is the origin, because a tiler moves everything it drew right or up by whatever reaches past the origin. At the bound an abab nfet pair of W 1 um and L 0.15 um holds 11762 fingers a device, a 1:N mirror of the default size 5679 output units, a resistor pair 1460 segments a side, a capacitor pair 1045 fingers a side, and a p-tap ring 199 x 198.5 um inside.
 
-All ports are labelled on metal1, except the chain's in and out and the capacitor pair's gate plates, which are on metal2. A ring labels the guarded cell's ports on the cell's own layers.
+Every port is labelled on a metal3 access pad, described under Access points below. A ring labels the guarded cell's ports on the same pads.
 
 | Tiler | Ports |
 |---|---|
@@ -184,6 +185,30 @@ All ports are labelled on metal1, except the chain's in and out and the capacito
 | cap_pair | ga and gb, the gate plates, on the metal2 bus at the top; wa and wb, the well plates, on the lower tap stripe |
 
 The three chains in primitives/ have two, three and four stages. chain_4 is the gate driver of the divider. The circuit plan gives it 0.5/2.5, 1.6/4.5, 6/17 and 14/48 um (Wn/Wp). The second nfet is drawn at 1.5 um, the nearest width made of whole fingers, and the last two stages are drawn at 8/24 and 16/64 um for the margin described under Testbenches.
+
+## Access points
+
+Every port of a tiled cell is labelled on a metal3 access pad, a via stack up to metal3 at a point that the tiler records in the cell's `access` property with the frame edge, top or bottom, that its route leaves by. The column of metal3 above or below each pad, as wide as the pad (0.33 um) and reaching the frame edge, holds no other metal3, and the columns of two ports keep the 0.3 um metal3 spacing wherever their heights overlap. The block tiler therefore reaches a port by continuing its column in metal3 across the frame edge, and it needs to know nothing else of the cell. Every other metal3 of a cell is listed below as a channel, and horizontal metal3 (a supply strap, for example) must pass outside the frame, because the columns of the lower and upper ports together span the cell's height.
+
+| Tiler | Access points | Metal3 channels besides the pads |
+|---|---|---|
+| pair, one row | da on the da track left of the middle, db on the db track at the mirrored x, each moved up to 0.1 um off its track away from the source track where the via1 pads leave no room; s on the middle source column; ga on a metal2 stub from the upper gate strap beyond the row's left end; gb on a stub from the lower strap beyond the right end; the rail on the lowest tap row | none |
+| pair, 2d | da at the foot of the da riser in the lower row, db and s at the heads of their risers in the upper row, ga at the head of the left gate riser, gb at the foot of the right one, the rail on the lowest tap row | the five risers, vertical between the rows at the x of their pads |
+| latch_pair | q as da, qb as db, s and vss as for the pair of the same pattern | the five risers of a 2d latch pair |
+| mirror | in at the head of the gate riser at the left end, out on the db track right of the middle, the rail on the lowest tap row near the right end | the gate riser, vertical between the two gate straps at the left end |
+| resistor_pair | a1 on the lower head of A's first segment, a2 on the free head of A's last segment, b1 and b2 on the images of those heads, vss on the lowest tap row between its first two taps | none; every link runs in metal2 |
+| chain | in on the first stage's input at the height of its gate band, out on the last output line at the same height, vdd on the upper n-tap row, vss on the lower tap row | none |
+| cap_pair | ga and gb on the gate exit of the middle finger of each capacitor, 0.4 um below the top edge; wa and wb on that finger's well link, 0.6 um above the bottom edge | none |
+| ptap_ring, dnwell_ring | the guarded cell's access points, moved with it; a p-tap ring's own vss on its lower left corner; a deep n-well ring's own body on the lower left corner of its p-tap ring and its vdd on the lower left corner of its n-tap band | the guarded cell's channels |
+
+| Edge | Ports that leave by it |
+|---|---|
+| bottom | da (q), gb, the rail, a resistor pin in a lower head, out of a chain, vss of a chain, wa and wb |
+| top | db (qb), s, ga, in of a mirror and of a chain, out of a mirror, vdd of a chain, a resistor pin in an upper head, ga and gb of a capacitor pair |
+
+A rail's pad stands on a joint between two tap cells and never over a tap contact, because a via stack over a contact hides the contact's label from the supply path check of the tap ring check, which then reads the tap as on no pin.
+
+tilers/access.tcl builds an access cell around a tiled cell: it places the cell at the origin and draws each port's column from its pad to the edge in metal3, 0.3 um wide, and labels the port there. It refuses a cell that has no access point for a port, two for one port, or one for a net that is no port, a point whose pad leaves the frame, and two columns closer than the metal3 spacing. access/cells.tcl builds one access cell for each primitive in primitives/, named access_ and the primitive's name, and signoff/primitives.toml lists them, so drc and lvs judge every route to the edge. The schematic of an access cell is one instance of the primitive. tests/access.test reads every primitive and sweep set and requires one access point for each port, inside a frame that starts at the origin, with a column that keeps 0.3 um from every other column and from all metal3 of the cell that is not joined to its own pad. It also tests the refusals, with two columns 0.62 um apart in both orders, columns that leave by opposite edges from pads 0.3 um apart and closer, and a column 0.29 um from a riser of another net.
 
 ## Parameter sweep
 
@@ -201,7 +226,7 @@ sweep/sets.tcl tiles every tiler over its discrete parameters, and signoff/primi
 | dnwell_ring | 5 | Around the smallest nfet pair at its fitted size, around the smallest latch pair 20 um wide, around the smallest nfet mirror 20 um tall, around a latch pair of 16 fingers, and around a two-stage chain, whose pfets bring their own n-well |
 | chain | 9 | On each side, each leaf width at its two smallest finger counts and at 16 or more, and chains of one, two and six stages |
 
-tests/sweep.test requires every set to be listed in the sign-off and built, and it derives the combinations that the sweep must cover from the leaf cells and the tilers' own parameter checks, so a new leaf size leaves a gap until its sets are added. A leaf width that a tiler refuses at every count needs no set, as the 0.5 um fingers, which have no dummies, are refused by the pair, latch pair and mirror tilers. For each ring tiler it requires a ring fitted around a cell of the sweep, one wider and one taller than its cell, one around a cell of 16 fingers or 16 output units or more, and one around a cell with n-well. Because the chain splits a width into the widest leaf that divides it, a 0.5 or 1 um leaf is only ever used an odd number of times, so its two smallest counts are 1 and 3. The centroid and netlist tests run on every set as well. Of the sweep, only the two-row pairs and latch pairs are measured by the balance bench, because their risers are placed by a search. The other sets are judged for drc, lvs and pex alone. In a run of `signoff sim signoff/primitives.toml balance --corner tt` on 2026-12-20, the worst two-row pair of the sweep was pair_pfet_l0p35_w2_2d_f4 at 0.17 %, which has the same parameters as pair_pfet_2d. In a later run with the two-row latch pairs added, the worst of those was latch_pair_l0p15_w1_2d_f4_d2 at 0.56 % (latch_pair_l0p15_w1_2d_f4 0.51 %), and the worst cell of the bench was latch_pair_4 at 0.79 %, against the 2 % of pair_balance.
+tests/sweep.test requires every set to be listed in the sign-off and built, and it derives the combinations that the sweep must cover from the leaf cells and the tilers' own parameter checks, so a new leaf size leaves a gap until its sets are added. A leaf width that a tiler refuses at every count needs no set, as the 0.5 um fingers, which have no dummies, are refused by the pair, latch pair and mirror tilers. For each ring tiler it requires a ring fitted around a cell of the sweep, one wider and one taller than its cell, one around a cell of 16 fingers or 16 output units or more, and one around a cell with n-well. Because the chain splits a width into the widest leaf that divides it, a 0.5 or 1 um leaf is only ever used an odd number of times, so its two smallest counts are 1 and 3. The centroid and netlist tests run on every set as well. Of the sweep, only the two-row pairs and latch pairs are measured by the balance bench, because their risers are placed by a search. The other sets are judged for drc, lvs and pex alone. In a run of `signoff sim signoff/primitives.toml balance --corner tt` on 2026-12-20, the worst two-row pair of the sweep was pair_pfet_l0p35_w2_2d_f4 at 0.17 %, which has the same parameters as pair_pfet_2d. In a later run with the two-row latch pairs added, the worst of those was latch_pair_l0p15_w1_2d_f4_d2 at 0.56 % (latch_pair_l0p15_w1_2d_f4 0.51 %), and the worst cell of the bench was latch_pair_4 at 0.79 %, against the 2 % of pair_balance. After every port was given its access pad, the same command read latch_pair_4 at 0.81 % as the worst, and the capacitor pairs at 0.00 %, because the second capacitor is the mirror image of the first.
 
 In a run of `taskset -c 0,1 signoff run signoff/primitives.toml` on 2026-12-20, all 150 tiled cells and the decap unit passed drc, lvs and pex, and the run ended with SIGNOFF PASS. It took 301 s on two cores, and drc, lvs and pex were done after 178 s. With the tap ring check and its fault added, `.ci/run` on a clean clone took 9 min 6 s on two cores (taskset -c 0,1) on 2026-12-20. Its sign-off ended with SIGNOFF PASS, was done with drc after 205 s and ran the two faults in 63 s. The ring sets of primitives/ measured as follows.
 
@@ -242,7 +267,7 @@ The plan's widths, tiled and run the same way, gave a worst rise of 114.2 ps, an
 
 The C-V bench holds the well plate at vdd - 0.3 V and steps the gate plate, and reads the capacitance at 10 MHz from the current that returns through the well plate. For well_ff it drives both plates of capacitor a with the same AC, so the MOS capacitor carries none. No row of the specification judges its figures, so the sign-off lists the bench and does not run it. `signoff sim` runs it at every corner, and the report beside the tiler, tilers/cap_pair.md, is generated by benches/cap_report.tcl from the extracted netlist at tt, ss and ff. To regenerate the report, run `make`, then `signoff extract signoff/primitives.toml cap_pair_20`, then `tclsh benches/cap_report.tcl 2` (the argument is the number of ngspice runs at once, each on one thread in its own folder under build/cap_cv/). The script leaves the report as it was if the netlist is missing, ngspice fails or a figure is missing or not a number.
 
-In the report's run on 2026-12-20 a finger read 28.45 fF at 0 V at tt, of which 2.46 fF is wiring between the plates in the extracted netlist. The device alone reads 25.99 fF, against 25.2 fF by hand from its 12 um2 of gate and the 2.1 fF/um2 of depletion capacitance found in the circuit plan's study, and tests/cap_cv.test holds the schematic's reading within 20 % of that estimate. Over -0.4 to +0.4 V the capacitance of one capacitor spans 31.1 % of its 0 V value at tt, 39.0 % at ss and 45.5 % at ff, and at 0 V the three corners differ by 6.7 %. The n-well reads 37.8 fF to the substrate at every corner, because the extracted netlist holds it as a fixed capacitor. In a run of `signoff sim signoff/primitives.toml cap_cv` on the same day, sf and fs spread by 44.6 % and 82.6 % over the sweep, fs rising to 994 fF at -0.4 V, where its channel inverts.
+In the report's run on 2026-12-20 a finger read 28.45 fF at 0 V at tt, of which 2.46 fF is wiring between the plates in the extracted netlist. The device alone reads 25.99 fF, against 25.2 fF by hand from its 12 um2 of gate and the 2.1 fF/um2 of depletion capacitance found in the circuit plan's study, and tests/cap_cv.test holds the schematic's reading within 20 % of that estimate. Over -0.4 to +0.4 V the capacitance of one capacitor spans 31.0 % of its 0 V value at tt, 39.0 % at ss and 45.4 % at ff, and at 0 V the three corners differ by 6.7 %. The n-well reads 37.7 fF to the substrate at every corner, because the extracted netlist holds it as a fixed capacitor. In a run of `signoff sim signoff/primitives.toml cap_cv` on the same day, sf and fs spread by 44.6 % and 82.6 % over the sweep, fs rising to 994 fF at -0.4 V, where its channel inverts.
 
 You can run one bench while you design:
 
