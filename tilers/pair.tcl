@@ -326,18 +326,21 @@ proc pair::pad_fits {boxes rows net x shift} {
 # load both drains alike. At the short finger pitch no x near a narrow row's
 # middle clears the via1 pads of the next track, so a drain pad may shift off
 # its track, away from the source track.
-proc pair::track_risers {lower upper} {
+proc pair::track_risers {lower upper {middle {}}} {
     set rows [list $lower $upper]
     set boxes [obstacles $rows]
     set pitch [riser_pitch]
     set first [dict get $lower first]
     set last [dict get $lower last]
-    set middle [grid::snap [expr {($first + $last) / 2.0}]]
+    if {$middle eq ""} {
+        set middle [grid::snap [expr {($first + $last) / 2.0}]]
+    }
     if {![pad_fits $boxes $rows s $middle 0]} {
         error "pair: the source riser's pad in the middle of the row is too close to another net"
     }
     set start [grid::up [expr {max(($last - $first) / 4.0, $pitch)}]]
-    for {set offset $start} {$offset <= $middle - $first + 1e-6} {set offset [expr {$offset + 0.05}]} {
+    set reach [expr {min($middle - $first, $last - $middle)}]
+    for {set offset $start} {$offset <= $reach + 1e-6} {set offset [expr {$offset + 0.05}]} {
         foreach shift {0 0.05 0.1} {
             set left [grid::snap [expr {$middle - $offset}]]
             set right [grid::snap [expr {$middle + $offset}]]
@@ -347,6 +350,20 @@ proc pair::track_risers {lower upper} {
         }
     }
     error "pair: no mirrored place inside the row for the drain risers that keeps the metal2 spacing"
+}
+
+# Source column nearest the middle of a one-row cell that takes a via2 pad
+proc pair::source_spot {row} {
+    set boxes [obstacles [list $row]]
+    set centre [expr {([dict get $row first] + [dict get $row last]) / 2.0}]
+    set columns [lmap x [dict get $row columns s] { list [expr {abs($x - $centre)}] $x }]
+    foreach column [lsort -real -index 0 $columns] {
+        set x [grid::snap [lindex $column 1]]
+        if {[pad_fits $boxes [list $row] s $x 0]} {
+            return $x
+        }
+    }
+    error "pair: no source column of the row takes the s access pad"
 }
 
 # Where the gate risers or stubs end, beyond the row ends and clear of the track risers
@@ -449,7 +466,7 @@ proc pair::access {drawn ports} {
     set layer metal3
     if {[llength $rows] == 1} {
         set layer metal2
-        set spots [track_risers $lower $lower]
+        set spots [track_risers $lower $lower [source_spot $lower]]
         lassign [gate_spots $lower $spots] in_left left in_right right
         dict set spots ga [list $left 0]
         dict set spots gb [list $right 0]
@@ -457,11 +474,11 @@ proc pair::access {drawn ports} {
     set index 1
     foreach {role name} $ports {
         switch -- $role {
-            da { set y [dict get $lower tracks da]; set row $lower; set side bottom }
-            db { set y [dict get $upper tracks db]; set row $upper; set side top }
-            s { set y [dict get $upper tracks s]; set row $upper; set side top }
-            ga { set y [dict get $upper top_strap]; set row $upper; set side top }
-            gb { set y [dict get $lower bottom_strap]; set row $lower; set side bottom }
+            da { set y [dict get $lower tracks da]; set side bottom }
+            db { set y [dict get $upper tracks db]; set side top }
+            s { set y [dict get $upper tracks s]; set side top }
+            ga { set y [dict get $upper top_strap]; set side top }
+            gb { set y [dict get $lower bottom_strap]; set side bottom }
             rail {
                 set routes [lmap role {da gb} { lindex [dict get $spots $role] 0 }]
                 set x [rail_x [lindex [dict get $spots ga] 0] [dict get $drawn span] $routes]
@@ -505,23 +522,6 @@ proc pair::stub_x {row side} {
     return [list [expr {$end - 0.16}] [expr {$end + 0.35}]]
 }
 
-# Height of the drain and source labels, between the da and s tracks
-proc pair::label_y {row} {
-    return [expr {([dict get $row tracks da] + [dict get $row tracks s]) / 2.0}]
-}
-
-# Source column nearest the middle of a row, where the s port is labelled so
-# that the tail reaches both halves of the row alike
-proc pair::source_x {row} {
-    set middle [expr {([dict get $row first] + [dict get $row last]) / 2.0}]
-    set best {}
-    foreach x [dict get $row columns s] {
-        if {$best eq "" || abs($x - $middle) < abs($best - $middle) - 1e-6} {
-            set best $x
-        }
-    }
-    return $best
-}
 
 # Middle of a row's gate straps, where the symmetric links are placed
 proc pair::middle {row} {

@@ -192,7 +192,7 @@ Every port of a tiled cell is labelled on a metal3 access pad, a via stack up to
 
 | Tiler | Access points | Metal3 channels besides the pads |
 |---|---|---|
-| pair, one row | da on the da track left of the middle, db on the db track at the mirrored x, each moved up to 0.1 um off its track away from the source track where the via1 pads leave no room; s on the middle source column; ga on a metal2 stub from the upper gate strap beyond the row's left end; gb on a stub from the lower strap beyond the right end; the rail on the lowest tap row | none |
+| pair, one row | da on the da track left of the middle, db on the db track at the mirrored x, each moved up to 0.1 um off its track away from the source track where the via1 pads leave no room; s on the source column nearest the middle that takes a via2 pad, which is the middle column in every built set; ga on a metal2 stub from the upper gate strap beyond the row's left end; gb on a stub from the lower strap beyond the right end; the rail on the lowest tap row | none |
 | pair, 2d | da at the foot of the da riser in the lower row, db and s at the heads of their risers in the upper row, ga at the head of the left gate riser, gb at the foot of the right one, the rail on the lowest tap row | the five risers, vertical between the rows at the x of their pads |
 | latch_pair | q as da, qb as db, s and vss as for the pair of the same pattern | the five risers of a 2d latch pair |
 | mirror | in at the head of the gate riser at the left end, out on the db track right of the middle, the rail on the lowest tap row near the right end | the gate riser, vertical between the two gate straps at the left end |
