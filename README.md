@@ -30,7 +30,7 @@ You run everything from the top of the repository.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds every layout and netlist from source into build/ (build/mag/NAME.mag and build/spice/NAME.spice), the parameter sweep included |
+| `make` | Builds every layout and netlist from source into build/ (build/mag/NAME.mag and build/spice/NAME.spice), the parameter sweep and the access cells included |
 | `make test` | Runs the tcltest tests in tests/, then `signoff run signoff/primitives.toml`, and prints signoff/pending and tests/misses |
 | `make tapring` | Runs the tap ring check on every ring in primitives/, writing its extractions into build/tap_ring |
 | `make cells` | Redraws the committed leaf cells in cells/ from cells/leaf.tcl |
@@ -228,7 +228,7 @@ sweep/sets.tcl tiles every tiler over its discrete parameters, and signoff/primi
 
 tests/sweep.test requires every set to be listed in the sign-off and built, and it derives the combinations that the sweep must cover from the leaf cells and the tilers' own parameter checks, so a new leaf size leaves a gap until its sets are added. A leaf width that a tiler refuses at every count needs no set, as the 0.5 um fingers, which have no dummies, are refused by the pair, latch pair and mirror tilers. For each ring tiler it requires a ring fitted around a cell of the sweep, one wider and one taller than its cell, one around a cell of 16 fingers or 16 output units or more, and one around a cell with n-well. Because the chain splits a width into the widest leaf that divides it, a 0.5 or 1 um leaf is only ever used an odd number of times, so its two smallest counts are 1 and 3. The centroid and netlist tests run on every set as well. Of the sweep, only the two-row pairs and latch pairs are measured by the balance bench, because their risers are placed by a search. The other sets are judged for drc, lvs and pex alone. In a run of `signoff sim signoff/primitives.toml balance --corner tt` on 2026-12-20, the worst two-row pair of the sweep was pair_pfet_l0p35_w2_2d_f4 at 0.17 %, which has the same parameters as pair_pfet_2d. In a later run with the two-row latch pairs added, the worst of those was latch_pair_l0p15_w1_2d_f4_d2 at 0.56 % (latch_pair_l0p15_w1_2d_f4 0.51 %), and the worst cell of the bench was latch_pair_4 at 0.79 %, against the 2 % of pair_balance. After every port was given its access pad, the same command read latch_pair_4 at 0.81 % as the worst, and the capacitor pairs at 0.00 %, because the second capacitor is the mirror image of the first.
 
-In a run of `taskset -c 0,1 signoff run signoff/primitives.toml` on 2026-12-20, all 150 tiled cells and the decap unit passed drc, lvs and pex, and the run ended with SIGNOFF PASS. It took 301 s on two cores, and drc, lvs and pex were done after 178 s. With the tap ring check and its fault added, `.ci/run` on a clean clone took 9 min 6 s on two cores (taskset -c 0,1) on 2026-12-20. Its sign-off ended with SIGNOFF PASS, was done with drc after 205 s and ran the two faults in 63 s. The ring sets of primitives/ measured as follows.
+In a run of `taskset -c 0,1 signoff run signoff/primitives.toml` on 2026-12-20, all 150 tiled cells and the decap unit passed drc, lvs and pex, and the run ended with SIGNOFF PASS. It took 301 s on two cores, and drc, lvs and pex were done after 178 s. With the tap ring check and its fault added, `.ci/run` on a clean clone took 9 min 6 s on two cores (taskset -c 0,1) on 2026-12-20. Its sign-off ended with SIGNOFF PASS, was done with drc after 205 s and ran the two faults in 63 s. With the capacitor pairs, the 0p35 resistor pairs and the access cells added, `.ci/run` on a clean clone took 12 min 30 s on two cores on 2026-12-20, with 706 test cases passed. Its sign-off over 204 cells ended with SIGNOFF PASS, was done with drc after 275 s and ran the two faults in 56 s. The ring sets of primitives/ measured as follows.
 
 | Ring | Guards | Area (um2) |
 |---|---|---|
