@@ -1,6 +1,6 @@
 # Well resistance of the coupling capacitors
 
-source [file join [file dirname [info script]] mag.tcl]
+source [file join [file dirname [info script]] tap_ring.tcl]
 
 namespace eval cap_well {
     # n-well sheet resistance, ohm per square
@@ -11,9 +11,6 @@ namespace eval cap_well {
 
     # cells of the farthest-point search before it gives up
     variable search_limit 200000
-
-    # folder searched for a cell after the one its use names and its parent's own
-    variable leaves cells
 
     # layers read, by class
     variable classes [dict create \
@@ -30,89 +27,60 @@ namespace eval cap_well {
 
 # Layout reading
 
-# Find and read a cell once per layout: its own paint by class, merged, and its uses
-proc cap_well::cell {name parent hint} {
-    variable cells
-    variable leaves
-    variable classes
-    if {[info exists cells($name)]} {
-        return $cells($name)
-    }
-    set path [mag::find cap_well $name [list $hint $parent $leaves]]
-    set data [mag::read cap_well $path]
-    set nm [dict get $data nm]
-    set own [dict create]
-    dict for {class layers} $classes {
-        set boxes {}
-        foreach layer $layers {
-            if {[dict exists $data rects $layer]} {
-                foreach rect [dict get $data rects $layer] {
-                    lappend boxes [mag::scaled $rect $nm]
-                }
-            }
-        }
-        dict set own $class [merge $boxes]
-    }
-    set cells($name) [dict create path $path folder [file dirname $path] nm $nm \
-        own $own uses [dict get $data uses]]
-    return $cells($name)
-}
-
 # Read a layout flat, in nm: n-well and tap rectangles, and the gate of every finger
 proc cap_well::read_layout {path} {
-    variable cells
+    variable classes
     variable finger_pattern
-    array unset cells
-    if {![file isfile $path]} {
-        error "cap_well: no layout $path"
+    if {[catch {tap_ring::read_layout $path $classes} layout]} {
+        error [regsub {^tap_ring:} $layout {cap_well:}]
     }
-    set top [file rootname [file tail $path]]
-    cell $top [file dirname $path] {}
 
-    set wells {}
-    set taps {}
+    # fingers: uses of a finger cell with no finger above them
     set fingers [dict create]
-    set stack [list [list $top {1 0 0 0 1 0} {}]]
-    while {[llength $stack]} {
-        set stack [lassign $stack entry]
-        lassign $entry name transform finger
-        set data $cells($name)
-        foreach box [dict get $data own well] {
-            lappend wells [mag::apply $transform $box]
+    set paths {}
+    dict for {owner cell} [dict get $layout instances] {
+        if {![string match $finger_pattern $cell]} {
+            continue
         }
-        foreach box [dict get $data own tap] {
-            lappend taps [mag::apply $transform $box]
-        }
-        if {$finger ne ""} {
-            set gates [dict get $fingers $finger gates]
-            foreach box [dict get $data own gate] {
-                lappend gates [mag::apply $transform $box]
+        set above 0
+        foreach found $paths {
+            if {[lrange $owner 0 [llength $found]-1] eq $found} {
+                set above 1
             }
-            dict set fingers $finger gates $gates
         }
-        foreach use [dict get $data uses] {
-            lassign $use child instance hint numbers
-            cell $child [dict get $data folder] $hint
-            set child_transform [mag::compose $transform [mag::transform $numbers [dict get $data nm]]]
-            set child_finger $finger
-            if {$finger eq "" && [string match $finger_pattern $child]} {
-                set child_finger $instance
-                if {[dict exists $fingers $instance]} {
-                    error "cap_well: $path has two fingers named $instance"
-                }
-                lassign $child_transform a b c d
-                if {$b != 0 || $d != 0} {
-                    error "cap_well: finger $instance is turned, and the strip model takes its current along y"
-                }
-                dict set fingers $instance [dict create cell $child gates {}]
-            }
-            lappend stack [list $child $child_transform $child_finger]
+        if {$above} {
+            continue
         }
+        set instance [lindex $owner end]
+        if {[dict exists $fingers $instance]} {
+            error "cap_well: $path has two fingers named $instance"
+        }
+        lassign [dict get $layout transforms $owner] a b c d
+        if {$b != 0 || $d != 0} {
+            error "cap_well: finger $instance is turned, and the strip model takes its current along y"
+        }
+        lappend paths $owner
+        dict set fingers $instance [dict create cell $cell gates {}]
     }
     if {[dict size $fingers] == 0} {
         error "cap_well: $path has no capacitor finger"
     }
-    return [dict create top $top wells [merge $wells] taps [merge $taps] fingers $fingers]
+
+    # gates of the fingers
+    foreach shape [dict get $layout shapes gate] {
+        set owner [lindex $shape 4]
+        foreach found $paths {
+            if {[lrange $owner 0 [llength $found]-1] eq $found} {
+                dict with fingers [lindex $found end] {
+                    lappend gates [lrange $shape 0 3]
+                }
+                break
+            }
+        }
+    }
+    set wells [lmap shape [dict get $layout shapes well] { lrange $shape 0 3 }]
+    set taps [lmap shape [dict get $layout shapes tap] { lrange $shape 0 3 }]
+    return [dict create top [dict get $layout top] wells [merge $wells] taps [merge $taps] fingers $fingers]
 }
 
 # Geometry

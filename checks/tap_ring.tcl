@@ -77,10 +77,11 @@ proc tap_ring::cell_bbox {name} {
 }
 
 # Read a layout flat: the rectangles of each class in nm, each with the
-# instance path that drew it, and every instance of a cell tagged sensitive
-proc tap_ring::read_layout {path} {
+# instance path that drew it, every instance with its cell and transform, and
+# every instance of a cell tagged sensitive; other checks give their own classes
+proc tap_ring::read_layout {path {chosen {}}} {
     variable cells
-    variable classes
+    set layers [expr {$chosen eq "" ? $tap_ring::classes : $chosen}]
     array unset cells
     if {![file isfile $path]} {
         error "tap_ring: no layout $path"
@@ -89,19 +90,20 @@ proc tap_ring::read_layout {path} {
     cell $top [file dirname $path] {}
 
     set shapes [dict create]
-    foreach class [dict keys $classes] {
+    foreach class [dict keys $layers] {
         dict set shapes $class {}
     }
     set sensitive {}
     set instances [dict create {} $top]
+    set transforms [dict create {} {1 0 0 0 1 0}]
     set stack [list [list $top {1 0 0 0 1 0} {}]]
     while {[llength $stack]} {
         set stack [lassign $stack entry]
         lassign $entry name transform owner
         set data $cells($name)
         set nm [dict get $data nm]
-        dict for {class layers} $classes {
-            foreach layer $layers {
+        dict for {class names} $layers {
+            foreach layer $names {
                 if {![dict exists $data rects $layer]} {
                     continue
                 }
@@ -116,6 +118,7 @@ proc tap_ring::read_layout {path} {
             set child_transform [mag::compose $transform [mag::transform [lindex $use 3] $nm]]
             set child_owner [list {*}$owner $instance]
             dict set instances $child_owner $child
+            dict set transforms $child_owner $child_transform
             if {[dict exists $child_data properties sensitive] && [dict get $child_data properties sensitive] eq "1"} {
                 lappend sensitive [dict create path $child_owner cell $child \
                     box [mag::apply $child_transform [dict get $child_data bbox]]]
@@ -126,7 +129,7 @@ proc tap_ring::read_layout {path} {
     set top_data $cells($top)
     set tagged [expr {[dict exists $top_data properties sensitive] && [dict get $top_data properties sensitive] eq "1"}]
     return [dict create top $top bbox [dict get $top_data bbox] shapes $shapes \
-        sensitive [lsort -index 1 $sensitive] instances $instances tagged $tagged]
+        sensitive [lsort -index 1 $sensitive] instances $instances transforms $transforms tagged $tagged]
 }
 
 # Geometry

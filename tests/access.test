@@ -14,13 +14,7 @@ proc ports_of {path name} {
 # Frame and metal3 of a layout, flattened, in nm; Magic keeps the area of a
 # via2 as its own layer, which is metal3 too
 proc metal3_of {path} {
-    set saved $tap_ring::classes
-    set tap_ring::classes [dict create metal3 {metal3 via2}]
-    try {
-        set layout [tap_ring::read_layout $path]
-    } finally {
-        set tap_ring::classes $saved
-    }
+    set layout [tap_ring::read_layout $path {metal3 {metal3 via2}}]
     return [list [dict get $layout bbox] [lmap shape [dict get $layout shapes metal3] { lrange $shape 0 3 }]]
 }
 

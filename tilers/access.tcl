@@ -44,7 +44,7 @@ proc access::points {around ports layout} {
 # port, x1, y1, x2 and y2
 proc access::routes {around points width height} {
     set half_pad [expr {[grid::rule via2_m3] / 2.0}]
-    set pad_reach [expr {[grid::rule via2_m3] / 2.0 + 0.21}]
+    set pad_reach [expr {[grid::rule via2_m3_y] / 2.0}]
     set routes {}
     foreach point $points {
         lassign $point port x y side

@@ -12,7 +12,7 @@ namespace eval grid {
         li_space 0.17 li_licon_end 0.08 \
         mcon 0.17 mcon_space 0.19 m1_mcon 0.03 m1_mcon_end 0.06 \
         m1_space 0.14 via1 0.26 via1_end 0.03 m2_space 0.14 \
-        via2_m2_x 0.37 via2_m2_y 0.28 via2_m3 0.33 m3_width 0.30 m3_space 0.30 \
+        via2_m2_x 0.37 via2_m2_y 0.28 via2_m3 0.33 via2_m3_y 0.75 m3_width 0.30 m3_space 0.30 \
         nwell_space 1.27]
 
     # cell frame, um

@@ -421,7 +421,7 @@ proc pair::join_rows {lower upper} {
 
 # Height of a rail's access pad on the lowest tap row, with the via2's metal3 inside the frame
 proc pair::rail_y {} {
-    return [grid::up [expr {[grid::rule via2_m3] / 2.0 + 0.21}]]
+    return [grid::up [expr {[grid::rule via2_m3_y] / 2.0}]]
 }
 
 # Place for a rail's access pad on the lowest tap row: on a joint between two
